@@ -1,0 +1,68 @@
+# sram32x8 build
+
+ROOT    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+BUILD   := $(ROOT)/build
+SEQ_DIR := $(BUILD)/seq
+SEQ_SRC := $(ROOT)/rtl/sram_seq.sv $(ROOT)/rtl/sram_seq_cosim.sv
+
+.PHONY: seq clean
+
+# Sequencer as a d_cosim library (Verilator, through ngspice's vlnggen).
+# SEQ_START_RETAIN: the benches rely on it to start from a collapsed retention
+# state, and apply RSTB for a normal start. vlnggen names the library after
+# the first .v source: the cosim top is linked in as sram_seq.v. Keep the path
+# lower case.
+seq: $(SEQ_DIR)/sram_seq.so
+
+$(SEQ_DIR)/sram_seq.so: $(SEQ_SRC)
+	rm -rf $(SEQ_DIR)
+	mkdir -p $(SEQ_DIR)
+	ln -s $(ROOT)/rtl/sram_seq_cosim.sv $(SEQ_DIR)/sram_seq.v
+	cd $(SEQ_DIR) && ngspice -b vlnggen -- -sv -Wall -Wno-DECLFILENAME \
+	    -DSEQ_START_RETAIN --top-module sram_seq_cosim \
+	    $(ROOT)/rtl/sram_seq.sv sram_seq.v
+	test -f $@
+
+clean:
+	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- benches
+
+STIM := $(BUILD)/stim
+CONFIGS := $(wildcard $(ROOT)/signoff/*.toml)
+LIMITS := $(wildcard $(ROOT)/signoff/*.limits.toml) $(ROOT)/signoff/corners.toml
+RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+
+.PHONY: all stim core run test unit signoff
+
+all: seq stim core
+
+# bench stimulus and expected reads, generated from tools/stimulus.py
+stim: $(STIM)/macro.json
+
+$(STIM)/macro.json: $(ROOT)/tools/stimulus.py
+	python3 $(ROOT)/tools/stimulus.py $(STIM)
+
+# the core's top level is typed out by its generator; fail if the committed copy is stale
+core:
+	python3 $(ROOT)/ip/gen_core.py | cmp -s - $(ROOT)/ip/sram32x8_core.sp || \
+	    { echo "ip/sram32x8_core.sp differs from ip/gen_core.py's output"; exit 1; }
+
+# the whole macro at typical
+run: all
+	cd $(ROOT) && signoff sim signoff/sram32.toml macro --corner tt
+
+unit:
+	cd $(ROOT) && python3 -m pytest -q tests
+
+# unit tests, then every configuration whole, then the pending list
+test: all unit signoff
+
+signoff: all
+	@cd $(ROOT) && for config in $(RUN_CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $${config#$(ROOT)/} || exit 1; \
+	    echo "$${config#$(ROOT)/}: $$(( $$(date +%s) - start )) s"; \
+	done
+	@echo "== signoff/pending"
+	@cat $(ROOT)/signoff/pending

@@ -1,0 +1,13 @@
+* sram32x8 addressing and bit order: a word unique to each address, written and read back
+.include harness.sp
+.include ../build/stim/address.sp
+.control
+set wr_singlescale
+set wr_vecnames
+* the bridges would cut trtol to 1 for the whole circuit; keep the analog default
+set xtrtol=7
+save v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) 
+tran 0.5n $&tstop
+wrdata waves.txt v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) 
+.endc
+.end

@@ -1,0 +1,76 @@
+# sram32x8
+
+sram32x8 is a 32-word by 8-bit synchronous SRAM hard macro for a SKY130 microcontroller, designed
+at transistor level on sky130A's nfet_01v8 and pfet_01v8. It runs at 100 MHz from 1.62 to 1.98 V
+and -40 to 85 C, and has a low-leakage retention state: a PMOS header cuts power to the periphery
+and a diode-connected NMOS footer raises the array's ground, while a small sequencer on the
+always-on supply isolates, retains, wakes and counts a settle back to ready.
+
+```
+            A[4:1]                         CLK CSB WEB A0 D[7:0]        PD RSTB
+              |                                  |                        |
+   +----------v----------+   WL[15:0]   +--------v---------+       +------v------+
+   | rowdec (VDDP)       |------------->| 8 x io:          |  QI   | sram_seq    |
+   | latches, 2:4 predec,|              |  colslice        |------>| (VDD, SV,   |
+   | NAND3 + WL driver,  |<--WLEN-------|  + column        |       |  co-sim)    |
+   | WL clamp on ISO     |              |  array 16 x 16   |       +------+------+
+   +---------------------+   timing     |  pch/eq, TG mux, |  ISO SLEEP FOOT QCLR RDY
+                             (VDDP):    |  write driver,   |              |
+   power (VDD): header       clock,     |  sense amp,      |              |
+   VDD->VDDP, footer         latches,   |  output latch    |              |
+   VSSA->VSS (switch +       SAE chain, +--------+---------+              |
+   diode), mode buffers,     PCHB WLEN           | VSSA                   |
+   Q isolation -> Q[7:0]     WEN LCLK LE         v                        |
+                                          footer <------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; the array, the sequencer and the mode drivers sit on VDD |
+| CLK | in | 100 MHz; the high phase accesses, the low phase precharges |
+| CSB, WEB | in | active-low select and write enable, captured at CLK rise |
+| A[4:0] | in | word address: A[4:1] selects the row, A0 the column of the 2:1 mux |
+| D[7:0] | in | write data, captured at CLK rise |
+| Q[7:0] | out | read data, held until the next read; 0 in retention and until the first read after a wake |
+| PD | in | power-down request, sampled at CLK rise |
+| RSTB | in | sequencer reset, asserted asynchronously (low) |
+| RDY | out | 1 while accesses are accepted |
+
+Inputs have a setup time of 0.5 ns and a hold time of 0.3 ns to the CLK rise. To enter
+retention, raise PD; RDY falls at the next CLK rise. After RDY falls, CLK must give one more
+complete high pulse, and may then be held low for the whole retention. To wake, lower PD: the
+sequencer restarts at the next CLK rise, settles for two counted cycles and raises RDY. The first
+access is accepted at the rise after RDY rose, so the first read's data appears about 44 ns after
+PD falls. A read or write accepted on the edge that samples PD completes, and a read's data stays
+on Q until after the next CLK rise.
+
+## Using the project
+
+The project needs the kit under `$PDK_ROOT` (sky130A), ngspice with d_cosim, Verilator, Python 3
+with NumPy and pytest, and `signoff`, the installed sign-off command that runs every bench at
+its corners and judges each figure against the specification. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on the pending list
+(`signoff/pending`, printed by the test command).
+
+    make run     # the whole macro at typical: both patterns, retention, wake, read-back
+    make test    # the unit tests, then `signoff run` on each configuration in signoff/
+
+`make` alone builds the sequencer's co-simulation library and the bench stimulus from source.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| ip/ | the analog blocks, one SPICE subcircuit a file; `gen_core.py` types out the top level |
+| rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
+| tb/ | ngspice benches and the harness that drives the macro's pins |
+| tools/ | bench stimulus and the checker that turns waveforms into figures |
+| tests/ | unit tests of the stimulus and the checker |
+| signoff/ | the sign-off configuration, the locked limits and corners, the pending list |
+| docs/ | sizing, design notes and the design review |

@@ -1,0 +1,73 @@
+# Mismatch-driven sizing
+
+The sense amplifier's pair areas and overdrives and the bit cell's pull-down to access ratio are
+set from an offset and margin budget, using the Pelgrom relations (G. J. Serrano, "High
+performance analog circuit design using floating-gate techniques", PhD thesis, Georgia Institute
+of Technology, 2007, section 1.1.1):
+
+    sigma(dVth) = AVth / sqrt(W L)
+    sigma^2(dI/I) = sigma^2(dK/K) + (2 / (Vgs - Vth))^2 sigma^2(dVth)
+
+and the offset of an amplifier as its input pair's dVth plus each later pair's dVth over the gain
+in front of it (section 1.3.1 of the same thesis).
+
+## Coefficients from the kit
+
+The kit's mismatch models vary Vth alone (no K term), so sigma(dK/K) = 0 here. One nfet_01v8 has
+sigma(Vth) = 3.356 mV um / sqrt(W L) times three size factors that grow at small W and L,
+(0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999); one pfet_01v8 has 5.856 mV um /
+sqrt(W L). A matched pair's dVth is sqrt(2) times one device's sigma.
+
+The bench `tb/pelgrom.sp` measures dVth of pairs of diode-connected devices at equal current
+density. Its 40-sample run at tt (`signoff sim signoff/sram32.toml pelgrom --corner tt
+--samples 40`, schematic) gave:
+
+| device, W/L (um) | predicted pair sigma (mV) | measured, 40 samples (mV) | AVth with size factors divided out (mV um) |
+|---|---|---|---|
+| nfet 0.42/0.15 | 78.4 | 92.6 | 3.96 |
+| nfet 0.84/0.15 | 34.4 | 35.0 | 3.42 |
+| nfet 4/0.5 | 3.96 | 4.22 | 3.57 |
+| nfet 1/1 | 6.40 | 6.64 | 3.49 |
+| nfet 4/4 | 1.23 | 1.11 | 3.01 |
+| pfet 0.42/0.15 | 33.0 | 25.6 | 4.54 |
+| pfet 4/1 | 4.14 | 3.72 | 5.26 |
+| pfet 1/1 | 8.28 | 8.86 | 6.26 |
+| pfet 4/4 | 2.07 | 1.84 | 5.20 |
+
+The fitted AVth averages 3.49 mV um for the nfet and 5.32 mV um for the pfet, against the
+model's 3.356 and 5.856. With 40 samples a sigma reads within about 11% of the true value at one
+sigma, which covers every row. The budget below uses the model's coefficients.
+
+## Sense amplifier
+
+The offset limit is 8 mV sigma, untrimmed. Because a 40-sample sigma can read 11% high, we aim at
+4 to 5 mV. In the latch both cross-coupled pairs act at the decision, the PMOS pair referred to the
+input through the ratio of transconductances, which at equal current is the ratio of overdrives:
+
+    sigma^2(Vos) = sigma^2(dVth,n) + (Vov,n / Vov,p)^2 sigma^2(dVth,p)
+
+| choice | pair sigma(dVth) |
+|---|---|
+| NMOS 8/0.5 a side, as two 4/0.5 instances (common centroid later) | 2.80 mV |
+| PMOS 4/1 a side | 4.14 mV |
+
+The NMOS pair has W/L = 16 against the PMOS pair's 4, so at the same current its overdrive is
+roughly half the PMOS pair's. The PMOS term then contributes about 2 mV and the total is about
+3.5 mV. A single 2 um^2 NMOS pair would have given 7 to 9 mV, which is why the NMOS side is large.
+L = 0.5 keeps the nfet size factors near 1.1; at L = 0.15 they triple the sigma.
+
+## Bit cell
+
+The cell's read margin is set by the ratio of pull-down to access strength. With PD 0.84/0.15
+and PG 0.42/0.15 the cell ratio is 2, and the pull-ups are 0.42/0.15. The single-device sigmas are
+55 mV (PG), 24 mV (PD) and 23 mV (PU): the small access device dominates, four times the bare
+Pelgrom figure because of the size factors. The snm bench measures the read margin's mean and
+sigma over 40 samples at every corner against 50 mV at mean minus three sigma.
+
+## Bitline split
+
+A weak cell's read current follows the current-mismatch relation with the K term zero:
+sigma(dI/I) = 2 sigma(Vth) / Vov. For the access device at sf (Vov about 0.9 V) that is about 12%,
+so a cell four sigma weak keeps about half its nominal current. Six sigma of SA offset is about
+24 mV, so the nominal split at SAE must be at least about 50 mV at the slowest corner, and we
+aim at 100 mV or more.
