@@ -6,6 +6,7 @@ SEQ_DIR := $(BUILD)/seq
 SEQ_SRC := $(ROOT)/rtl/sram_seq.sv $(ROOT)/rtl/sram_seq_cosim.sv
 
 .PHONY: seq clean
+.DEFAULT_GOAL := all
 
 # Sequencer as a d_cosim library (Verilator, through ngspice's vlnggen).
 # SEQ_START_RETAIN: the benches rely on it to start from a collapsed retention

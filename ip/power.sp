@@ -15,8 +15,8 @@ xhd1p hg sleepb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16
 * header VDD -> VDDP, 64 x 7/0.18 = 448 um
 * RUN: ~8 ohm at ff, 30 mV with 16 discharged bitlines precharging.
 * l=0.18: 0.15 nA/um off at ff 85 C (l=0.15: 44 nA/um).
-* 64 equal fingers as one kit device (mult): no matching to keep
-xhdr VDDP hg VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 mult=64
+* 64 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
+xhdr VDDP hg VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=64
 
 * footer gate driver
 xfd0n footb FOOT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,8 +27,8 @@ xfd1p fg footb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.
 * footer switch VSSA -> VSS, 22 x 7/0.15 = 154 um
 * RUN: ~5.6 ohm at ff; 16 cells read 200 uA each at the WL edge, <= 20 mV.
 * w=7 fingers: 3 pA/um off (w=5: 100 pA/um).
-* 22 equal fingers as one kit device (mult): no matching to keep
-xftr VSSA fg VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 mult=22
+* 22 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
+xftr VSSA fg VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=22
 
 * retention diode: VSSA ~0.57 V at fs 1.62 V, cell keeps >= 0.9 V
 xdio VSSA VSSA VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -106,7 +106,7 @@ xqo7n Q7 qx7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xqo7p Q7 qx7 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * VDDP decap, 64 x 5/2 nfet gates, ~5 pF: carries the sub-ns edges
-* 64 equal fingers as one kit device (mult): no matching to keep
-xdc VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=64
+* 64 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
+xdc VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64
 
 .ends power

@@ -1,5 +1,5 @@
 * sram32x8 sense amplifier: latch type with PMOS isolation, output latch and QI driver
-.subckt senseamp DL DLB SAE LE QCLR QI VDDP VSS
+.subckt senseamp DL DLB SAE LE QCLR QI PCHB VDDP VSS
 * isolation, open while SAE = 0 so ST/SC precharge from DL/DLB
 xit ST SAE DL VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xic SC SAE DLB VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -8,9 +8,19 @@ xnt0 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xnt1 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnc0 SC ST TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnc1 SC ST TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS pair, 4/1 a side
-xpt ST SC VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc SC ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=1.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS pair, 4/0.5 a side: at L = 1 the latch regenerated with a 7 ns time
+* constant at ss near its trip point; 0.5 keeps the offset budget (docs/sizing.md)
+xpt ST SC VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc SC ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reset of ST and SC once SAE has fallen and while PCHB is low: without it the
+* latch held its last decision against the isolation devices, and at ss the
+* low node was still near 0.8 V at the next sense. SAE drives the inner
+* device of each stack, so its edge reaches ST and SC alike; no equalizer, whose
+* one-sided SAE gate kicked ST 16 mV above SC
+xrt1 rt SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrt0 ST PCHB rt VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc1 rc SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc0 SC PCHB rc VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, sized for the decision time
 xtl TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * set/reset sense, equal loads on ST and SC; drive the 8 um latch stacks

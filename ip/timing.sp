@@ -114,7 +114,8 @@ xn21 n22 wel n21 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xn20 n21 sel VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp23 c1 c0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn23 c1 c0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* chain length: the knob for the bitline split at SAE
+* chain length: the knob for the bitline split at SAE; 7 pairs give about
+* 250 mV of data-line split at ss and stop the bitlines short of a full swing
 xd1 c1 d1 VDDP VSS timing_dly
 xd2 d1 d2 VDDP VSS timing_dly
 xd3 d2 d3 VDDP VSS timing_dly
@@ -122,18 +123,10 @@ xd4 d3 d4 VDDP VSS timing_dly
 xd5 d4 d5 VDDP VSS timing_dly
 xd6 d5 d6 VDDP VSS timing_dly
 xd7 d6 d7 VDDP VSS timing_dly
-xd8 d7 d8 VDDP VSS timing_dly
-xd9 d8 d9 VDDP VSS timing_dly
-xd10 d9 d10 VDDP VSS timing_dly
-xd11 d10 d11 VDDP VSS timing_dly
-xd12 d11 d12 VDDP VSS timing_dly
-xd13 d12 d13 VDDP VSS timing_dly
-xd14 d13 d14 VDDP VSS timing_dly
-xd15 d14 d15 VDDP VSS timing_dly
 * SAE = chain and not ISO; 8 SA tails and isolation gates (~64 um) + wire
-xp24 saen d15 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp24 saen d7 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp25 saen isob VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn25 saen d15 n25 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn25 saen d7 n25 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn24 n25 isob VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp26 SAE saen VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn26 SAE saen VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

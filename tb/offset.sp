@@ -19,10 +19,11 @@ cdl dl 0 50f
 vdlb dlb_s 0 {vdd - 0.1 - vin/2}
 rdlb dlb_s dlb 3k
 cdlb dlb 0 50f
-* column idle: word lines low, precharge on, mux off, no write
+* column idle: word lines low, mux off, no write; PCHB high as in a read, so
+* the SA's own reset is off while the input is applied
 vwl wl_s 0 0
 rwl wl_s wl 100
-vpchb pchb_s 0 0
+vpchb pchb_s 0 {vdd}
 rpchb pchb_s pchb 100
 vsel sel_s 0 0
 rsel sel_s sel 100

@@ -38,6 +38,10 @@ ip_4p0x4p0a gp_4p0x4p0a 0 5e-07
 xp_4p0x4p0a gp_4p0x4p0a gp_4p0x4p0a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ip_4p0x4p0b gp_4p0x4p0b 0 5e-07
 xp_4p0x4p0b gp_4p0x4p0b gp_4p0x4p0b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=4.0 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ip_4p0x0p5a gp_4p0x0p5a 0 4e-06
+xp_4p0x0p5a gp_4p0x0p5a gp_4p0x0p5a vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+ip_4p0x0p5b gp_4p0x0p5b 0 4e-06
+xp_4p0x0p5b gp_4p0x0p5b gp_4p0x0p5b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .control
 op
 let d = 1000*(v(gn_0p42x0p15a) - v(gn_0p42x0p15b))
@@ -58,5 +62,7 @@ let d = 1000*(v(gp_1p0x1p0a) - v(gp_1p0x1p0b))
 echo "dvth_p_1p0x1p0_mv = $&d"
 let d = 1000*(v(gp_4p0x4p0a) - v(gp_4p0x4p0b))
 echo "dvth_p_4p0x4p0_mv = $&d"
+let d = 1000*(v(gp_4p0x0p5a) - v(gp_4p0x0p5b))
+echo "dvth_p_4p0x0p5_mv = $&d"
 .endc
 .end

@@ -32,7 +32,49 @@ met. Block benches named here were run on the schematic at the corner given.
   goes through a three-stage taper and the PCHB driver was upsized: the margin is +83 ps at tt,
   +125 ps at ss and +58 ps at ff.
 
+## Power and sequencer
+
+- **pfet_01v8 at L = 0.15 leaks 9 to 57 nA/um at ff 85 C** (header-off bench). At L = 0.18 it leaks
+  about 0.15 nA/um and at L = 0.25 (W of 1 um or more) under 5 pA/um. The header uses L = 0.18
+  and every always-on PMOS L = 0.25.
+- **The cell reads 200 uA at ff (97 uA at ss), not the 60 uA first assumed**, so a full row
+  draws 3.2 mA at the wordline edge. A 49 um footer let VSSA rise 50 mV; 154 um gives 16.6 mV.
+- **A 140 um header gave 83 mV of VDDP droop at ff**, from precharging 16 discharged bitlines
+  (about 1.3 pC with a 3 mA peak). The decap alone would need about 40 pF, so the header went
+  to 448 um (droop 28 mV at ff).
+- **vlnggen names its output after the first .v argument.** With only .sv sources it wrote a file
+  called `.so`. The Makefile links the co-simulation top in as `sram_seq.v`.
+- **d_cosim outputs read 0 until the first time step plus their delay** (1 ns unless set). From a
+  collapsed start SLEEP was 0 for about 0.25 ns and the header began to open. The model line sets
+  `delay=100p` and the collapsed start holds the header gate and the mode nets by `.ic`.
+- **Verilator sees no edge on an RSTB held low from t = 0**, so reset acted only at the first clock
+  edge. The stimulus starts RSTB high and pulls it low at 1 ns.
+- **Icarus rejects `unique case` and a ternary between enum values.** The sequencer uses a plain
+  `case` and `if`/`else`.
+
+## Read margin and offset benches
+
+- **signoff supplies only the listed cells that a deck instantiates.** The snm bench instantiates
+  `bitcell_half` alone, so it includes `ip/bitcell.sp` itself.
+- **Metastable cells after the operating point.** The offset bench's operating point left every
+  cell of its column with Q = QB at about 0.79 V, drawing 0.52 mA. A `.nodeset` now puts each
+  cell at Q = 0.
+- **A 10 ns decision window was too short at ss.** Near its trip point the latch regenerates with
+  a time constant of 7 to 8 ns at ss (0.4 ns at tt): both SA nodes fall to about 0.6 V with the
+  NMOS pair near threshold. The bench now stops when the latch commits and runs 2 ns more.
+- **QI moved before the SA committed at ss.** In one ss sample at vin = 0, QI reached 1.34 V at
+  2.3 ns while ST - SC was only 0.11 V: with both S and R high the output latch does not simply
+  hold. The offset bench decides only after the commit; the latch itself is still open (see the
+  pending list).
+
 ## Macro
+
+- **Header 64 times too weak after its fingers were merged.** To cut simulation time the header,
+  footer and decap fingers were merged into one kit device each with the kit's `mult` parameter.
+  In sky130A's models `mult` only scales the mismatch term; the device itself stays one finger.
+  VDDP sagged to 1.29 V during reads at ss and a read of 0 never reached Q (access bench at ss).
+  The merged devices now use ngspice's instance multiplier `m`, checked against one finger by an
+  operating point (64.0 times the current).
 
 - **Benches ran on ngspice's SPARSE solver.** signoff's run setup does not select KLU, and the
   first access run took 5.8 minutes for three 210 ns transients. `.option klu` now sits in the
@@ -41,3 +83,20 @@ met. Block benches named here were run on the schematic at the corner given.
   time as their starting level, which ngspice warns about and reorders. Initial levels are now
   the first point of each source, and the generator refuses any later event that does not move
   forward in time.
+- **A read of 0 after a read of 1 failed at ss, -40 C** (access bench). After a decision the
+  sense amplifier's latch kept its state against the PMOS isolation devices once SAE fell, and
+  the low SA node recharged only through the isolation device from a data line it had itself
+  pulled down by charge sharing. At the next sense the low node was still near 0.8 V and the
+  latch read the old value. The sense amplifier now has its own reset: a PMOS stack on each of
+  ST and SC to VDDP, conducting once SAE has fallen and while PCHB is low, so it is off while the
+  data lines develop.
+- **A one-sided equalizer in that reset gave 16 mV of offset** (offset bench at ss). Its SAE gate
+  coupled the SAE edge into ST and not SC. The equalizer was removed; the two stacks are
+  symmetric, with SAE on the inner device of each.
+- **The sense chain fired SAE 1.35 ns after the wordline at ss**, by which time the bitline had
+  swung fully (slice bench: a 250 mV data-line split at ss 0.4 ns after the wordline). The chain
+  went from 15 to 7 NAND3-inverter pairs.
+- **The latch regenerated with a 7 to 8 ns time constant near its trip point at ss** (offset
+  bench): with PMOS 4/1 both SA nodes settled near 0.6 V with the NMOS pair near threshold. The
+  PMOS pair is now 4/0.5; one offset sample at ss went from about 90 to 52 CPU-seconds.
+

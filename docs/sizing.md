@@ -49,11 +49,13 @@ input through the ratio of transconductances, which at equal current is the rati
 | choice | pair sigma(dVth) |
 |---|---|
 | NMOS 8/0.5 a side, as two 4/0.5 instances (common centroid later) | 2.80 mV |
-| PMOS 4/1 a side | 4.14 mV |
+| PMOS 4/0.5 a side | 5.86 mV |
 
-The NMOS pair has W/L = 16 against the PMOS pair's 4, so at the same current its overdrive is
-roughly half the PMOS pair's. The PMOS term then contributes about 2 mV and the total is about
-3.5 mV. A single 2 um^2 NMOS pair would have given 7 to 9 mV, which is why the NMOS side is large.
+The NMOS pair has W/L = 16 against the PMOS pair's 8, so at the same current its overdrive is
+roughly 0.7 times the PMOS pair's. The PMOS term then contributes about 4 mV and the total is
+about 5 mV. The PMOS pair was first 4/1 (4.14 mV, total about 3.5 mV), but at L = 1 the latch
+regenerated with a 7 to 8 ns time constant near its trip point at ss; at L = 0.5 it keeps the
+offset within the 4 to 5 mV target. A single 2 um^2 NMOS pair would have given 7 to 9 mV, which is why the NMOS side is large.
 L = 0.5 keeps the nfet size factors near 1.1; at L = 0.15 they triple the sigma.
 
 ## Bit cell
