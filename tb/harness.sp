@@ -4,6 +4,8 @@
 .include ../ip/sram32x8_core.sp
 
 .option klu
+* The XSPICE bridges lower trtol from 7 to 1 for the whole circuit. Leave it so: at 7 the
+* time step grew to 0.6 ns through the wake and bit cells flipped within one step.
 
 * supplies: the VDD source carries the macro alone, through its own source resistance
 vdd vdd_source 0 {vdd}

@@ -82,7 +82,7 @@ foreach pass 1 2
     let step = 2
   end
   let ok = 1
-  while step lt 13
+  while step lt 11
     if step eq 0
       let x = lo
     else
@@ -99,7 +99,7 @@ foreach pass 1 2
     * commit while S and R are both high
     stop when v(xs.xsa.st) < $stq
     stop when v(xs.xsa.sc) < $stq
-    tran 10p 200n 0 10p
+    tran 20p 200n 0 20p
     delete all
     let tc = time[length(time)-1] + 2n
     if tc lt 200n
@@ -147,7 +147,7 @@ foreach pass 1 2
   if ok eq 0
     break
   end
-  * 11 halvings of 50 mV: 0.024 mV
+  * 9 halvings of 50 mV: 0.1 mV, against a sigma of about 5 mV
   let mid = 1000*(lo + hi)/2
   if $pass eq 1
     let first = mid

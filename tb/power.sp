@@ -4,8 +4,6 @@
 .control
 set wr_singlescale
 set wr_vecnames
-* the bridges would cut trtol to 1 for the whole circuit; keep the analog default
-set xtrtol=7
 save v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vdd)
 tran 0.1n $&tstop
 wrdata waves.txt v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vdd)

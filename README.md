@@ -26,7 +26,35 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet) with junction areas and
+estimated wire loads, from one whole `signoff run signoff/sram32.toml` in the working tree on
+2026-12-25, before the final clean-clone CI run. Limits are the specification's.
+
+| row | limit | result | corners | status |
+|---|---|---|---|---|
+| Whole macro at tt: both checkerboards, 1 us retention, wake, read-back (macro bench) | 768 bits | 768 bits, wake 41.0 ns | tt | met |
+| Both patterns written and read at 100 MHz (patterns bench) | 512 bits | 512 bits at every corner | tt ss ff sf fs | met |
+| Read access, CLK rise to last Q at 50% (access bench, inputs at the setup limit) | 4.0 ns (stretch 2.5) | 2.17 ns at ss -40 C, 2.09 ns at ss 85 C | ss | met on the schematic; the extracted column is still to come |
+| Read static noise margin, mean - 3 sigma, 40 samples (snm bench) | 50 mV | 253 mV worst, at sf (mean 312, sigma 19.7) | tt ss ff sf fs | met |
+| Sense amplifier offset sigma, 40 samples, untrimmed (offset bench on the slice) | 8 mV | 3.68 mV tt, 3.36 mV ss, 3.67 mV ff | tt ss ff | met on the schematic; the extracted slice is still to come |
+| Wake, PD release to the first read's last rising Q bit (retention bench, worse of the two wakes) | 50 ns | 41.7 ns worst, at ss | every corner | met |
+| Bits retained after collapsed-rail and 1 us wakes (retention bench) | 256 bits | 256 at every corner | every corner | met |
+| Power-down current, settled, CLK held (sleep bench) | 2 uA (stretch 0.5) | 0.671 uA; VDDP 0.145 V, VSSA 0.483 V | ff | met; stretch missed |
+| Active power, alternating reads and writes (power bench) | 0.6 mW | 0.781 mW | tt | **not met**, on the pending list |
+| Unique word per address, written and read back (address bench, project row) | 256 bits | 256 | tt | met |
+| Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | 32 at every corner | every corner | met |
+| Read on the power-down edge, on Q at the next rise (retention bench, project row) | 8 bits | 8 at every corner | every corner | met |
+| Model agreement, March C-, sequencer bench and flow | | not built yet | | pending |
+
+Access at the other corners (stretch row, printed only): 1.43 ns tt, 1.10 ns ff, 1.94 ns sf,
+1.76 ns fs. The Pelgrom coefficients behind the sizing are in [docs/sizing.md](docs/sizing.md).
+
+### Run time
+
+signoff runs eight simulations at a time. The whole configuration took 54.5 minutes on 8
+cores. The macro bench alone took about 33 CPU-minutes on one thread, over the 20 minutes
+aimed at; a 1.39 us patterns run takes about 25 CPU-minutes and a retention run about 30, so the
+whole run costs about 306 CPU-minutes against the 160 of the plan: every transistor bench is over its share, the macro by about 13 minutes and the patterns and retention benches, five corners each, by about 85 and 110.
 
 ## Pins
 

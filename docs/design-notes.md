@@ -99,4 +99,9 @@ met. Block benches named here were run on the schematic at the corner given.
 - **The latch regenerated with a 7 to 8 ns time constant near its trip point at ss** (offset
   bench): with PMOS 4/1 both SA nodes settled near 0.6 V with the NMOS pair near threshold. The
   PMOS pair is now 4/0.5; one offset sample at ss went from about 90 to 52 CPU-seconds.
+- **Bit cells flipped during the wake from collapsed rails, with every wordline low** (retention
+  bench at tt). The benches had set ngspice's `xtrtol=7` to undo the XSPICE bridges' cut of
+  trtol to 1, which ran 1.5 times faster; at trtol 7 the time step grew to 0.6 ns while VDDP
+  ramped and the bistable cells converged to their other state within one step. With trtol 1
+  the same deck keeps every cell. The benches now leave trtol at 1.
 
