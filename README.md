@@ -27,8 +27,9 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) with junction areas and
-estimated wire loads, from one whole `signoff run signoff/sram32.toml` in the working tree on
-2026-12-25, before the final clean-clone CI run. Limits are the specification's.
+estimated wire loads, from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
+`signoff run signoff/sram32.toml` whole and ended SIGNOFF OPEN); a whole run in the working tree
+just before it gave the same figures. Limits are the specification's.
 
 | row | limit | result | corners | status |
 |---|---|---|---|---|
@@ -51,10 +52,15 @@ Access at the other corners (stretch row, printed only): 1.43 ns tt, 1.10 ns ff,
 
 ### Run time
 
-signoff runs eight simulations at a time. The whole configuration took 54.5 minutes on 8
-cores. The macro bench alone took about 33 CPU-minutes on one thread, over the 20 minutes
-aimed at; a 1.39 us patterns run takes about 25 CPU-minutes and a retention run about 30, so the
-whole run costs about 306 CPU-minutes against the 160 of the plan: every transistor bench is over its share, the macro by about 13 minutes and the patterns and retention benches, five corners each, by about 85 and 110.
+signoff runs eight simulations at a time. The whole configuration took 51.5 minutes of wall
+time in the CI run (54.5 minutes and 306 CPU-minutes in the working-tree run) on 8 cores, against
+the plan's 30 minutes and 160 CPU-minutes, so CI as a whole takes about 52 minutes. The macro
+bench took about 33 CPU-minutes on one thread, over the 20 minutes aimed at. A patterns run
+(1.39 us) took about 25 CPU-minutes and a retention run (1.88 us) about 30, read from the
+processes' CPU time while the run went on, so those two benches, at five corners each, are over
+their shares by about 85 and 110 CPU-minutes. Each ngspice time point costs about 10 ms in
+the kit's BSIM4 devices (about 2,800 of them, 1,536 in the array), and the XSPICE bridges of the
+co-simulated sequencer hold ngspice's trtol at 1.
 
 ## Pins
 
@@ -74,8 +80,8 @@ Inputs have a setup time of 0.5 ns and a hold time of 0.3 ns to the CLK rise. To
 retention, raise PD; RDY falls at the next CLK rise. After RDY falls, CLK must give one more
 complete high pulse, and may then be held low for the whole retention. To wake, lower PD: the
 sequencer restarts at the next CLK rise, settles for two counted cycles and raises RDY. The first
-access is accepted at the rise after RDY rose, so the first read's data appears about 44 ns after
-PD falls. A read or write accepted on the edge that samples PD completes, and a read's data stays
+access is accepted at the rise after RDY rose, so the first read's data appears about 41 ns after
+PD falls (retention bench, every corner). A read or write accepted on the edge that samples PD completes, and a read's data stays
 on Q until after the next CLK rise.
 
 ## Using the project

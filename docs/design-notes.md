@@ -105,3 +105,16 @@ met. Block benches named here were run on the schematic at the corner given.
   ramped and the bistable cells converged to their other state within one step. With trtol 1
   the same deck keeps every cell. The benches now leave trtol at 1.
 
+## Attempts at missed limits
+
+- **Active power, 0.6 mW at tt.** The first cut draws 0.781 mW with alternating reads and writes
+  (power bench, whole signoff run, schematic). A copy of the same deck with a 0 V source in each
+  block's VDDP connection split the mean supply current of 434 uA over the bench's 20-cycle window
+  as follows: timing 141 uA, the 8 column slices (their columns' precharge, write drivers and sense
+  amplifiers) 206 uA, the 8 unselected columns' precharge 62 uA, rowdec 22 uA, and about 3 uA on
+  VDD. No attempt has been made yet. The timing block's clock, LCLK and PCHB drivers and the
+  sense amplifiers' full-swing nodes are the first places to look; the sense amplifier's offset
+  (3.4 to 3.7 mV sigma against 8 mV) leaves room to shrink its NMOS pair. In a write the wordline
+  stays open for the whole high phase, so the half-selected columns discharge their bitlines
+  fully; a self-timed write cut-off has to keep the write time at sf (300 ps from wordline to cell
+  flip in the slice bench).

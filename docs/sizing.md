@@ -19,8 +19,9 @@ sigma(Vth) = 3.356 mV um / sqrt(W L) times three size factors that grow at small
 sqrt(W L). A matched pair's dVth is sqrt(2) times one device's sigma.
 
 The bench `tb/pelgrom.sp` measures dVth of pairs of diode-connected devices at equal current
-density. Its 40-sample run at tt (`signoff sim signoff/sram32.toml pelgrom --corner tt
---samples 40`, schematic) gave:
+density. Its 40-sample run at tt (the pelgrom bench of the CI run recorded in the README, schematic;
+the same seeds give the same figures in `signoff sim signoff/sram32.toml pelgrom --corner tt
+--samples 40`) gave:
 
 | device, W/L (um) | predicted pair sigma (mV) | measured, 40 samples (mV) | AVth with size factors divided out (mV um) |
 |---|---|---|---|
@@ -31,10 +32,11 @@ density. Its 40-sample run at tt (`signoff sim signoff/sram32.toml pelgrom --cor
 | nfet 4/4 | 1.23 | 1.11 | 3.01 |
 | pfet 0.42/0.15 | 33.0 | 25.6 | 4.54 |
 | pfet 4/1 | 4.14 | 3.72 | 5.26 |
+| pfet 4/0.5 | 5.86 | 6.00 | 6.00 |
 | pfet 1/1 | 8.28 | 8.86 | 6.26 |
 | pfet 4/4 | 2.07 | 1.84 | 5.20 |
 
-The fitted AVth averages 3.49 mV um for the nfet and 5.32 mV um for the pfet, against the
+The fitted AVth averages 3.49 mV um for the nfet and 5.45 mV um for the pfet, against the
 model's 3.356 and 5.856. With 40 samples a sigma reads within about 11% of the true value at one
 sigma, which covers every row. The budget below uses the model's coefficients.
 
@@ -57,6 +59,10 @@ about 5 mV. The PMOS pair was first 4/1 (4.14 mV, total about 3.5 mV), but at L 
 regenerated with a 7 to 8 ns time constant near its trip point at ss; at L = 0.5 it keeps the
 offset within the 4 to 5 mV target. A single 2 um^2 NMOS pair would have given 7 to 9 mV, which is why the NMOS side is large.
 L = 0.5 keeps the nfet size factors near 1.1; at L = 0.15 they triple the sigma.
+
+The offset bench (bisection on the column slice, 40 samples, schematic) gave a sigma of 3.68 mV at
+tt, 3.36 mV at ss and 3.67 mV at ff in the whole signoff run recorded in the README, below the
+5 mV estimated here: the overdrive ratio at the decision is lower than the rough 0.7 assumed.
 
 ## Bit cell
 
