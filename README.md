@@ -7,21 +7,25 @@ and a diode-connected NMOS footer raises the array's ground, while a small seque
 always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ```
-            A[4:1]                         CLK CSB WEB A0 D[7:0]        PD RSTB
-              |                                  |                        |
-   +----------v----------+   WL[15:0]   +--------v---------+       +------v------+
-   | rowdec (VDDP)       |------------->| 8 x io:          |  QI   | sram_seq    |
-   | latches, 2:4 predec,|              |  colslice        |------>| (VDD, SV,   |
-   | NAND3 + WL driver,  |<--WLEN-------|  + column        |       |  co-sim)    |
-   | WL clamp on ISO     |              |  array 16 x 16   |       +------+------+
-   +---------------------+   timing     |  pch/eq, TG mux, |  ISO SLEEP FOOT QCLR RDY
-                             (VDDP):    |  write driver,   |              |
-   power (VDD): header       clock,     |  sense amp,      |              |
-   VDD->VDDP, footer         latches,   |  output latch    |              |
-   VSSA->VSS (switch +       SAE chain, +--------+---------+              |
-   diode), mode buffers,     PCHB WLEN           | VSSA                   |
-   Q isolation -> Q[7:0]     WEN LCLK LE         v                        |
-                                          footer <------------------------+
+            A[4:1]                         CLK CSB WEB A0 D[7:0]             PD RSTB
+              |                                  |                             |
+   +----------v----------+   WL[15:0]   +--------v---------+            +------v------+
+   | rowdec (VDDP)       |------------->| 8 x io:          |            | sram_seq    |
+   | latches, 2:4 predec,|              |  colslice        |            | (VDD, SV,   |
+   | NAND3 + WL driver,  |<--WLEN-------|  + column        |            |  co-sim)    |
+   | WL clamp on ISO     |              |  array 16 x 16   |            +------+------+
+   +---------------------+   timing     |  pch/eq, TG mux, |                   |
+                             (VDDP):    |  write driver,   |   ISO SLEEP FOOT QCLR, RDY
+                             clock,     |  sense amp,      |                   |
+                             latches,   |  output latch    |                   |
+                             SAE chain, +----+--------+----+                   |
+                             PCHB WLEN       | QI     | VSSA                   |
+                             WEN LCLK LE     v        v                        |
+                                       +-----------------------------------+  |
+                                       | power (VDD): header VDD -> VDDP,  |<-+
+                                       | footer VSSA -> VSS (switch and    |
+                                       | diode), mode buffers, Q isolation |--> Q[7:0]
+                                       +-----------------------------------+
 ```
 
 ## Results
@@ -81,8 +85,8 @@ retention, raise PD; RDY falls at the next CLK rise. After RDY falls, CLK must g
 complete high pulse, and may then be held low for the whole retention. To wake, lower PD: the
 sequencer restarts at the next CLK rise, settles for two counted cycles and raises RDY. The first
 access is accepted at the rise after RDY rose, so the first read's data appears about 41 ns after
-PD falls (retention bench, every corner). A read or write accepted on the edge that samples PD completes, and a read's data stays
-on Q until after the next CLK rise.
+PD falls (retention bench, every corner). A read or write accepted on the edge that samples PD
+completes, and a read's data stays on Q until after the next CLK rise.
 
 ## Using the project
 

@@ -112,9 +112,16 @@ met. Block benches named here were run on the schematic at the corner given.
   block's VDDP connection split the mean supply current of 434 uA over the bench's 20-cycle window
   as follows: timing 141 uA, the 8 column slices (their columns' precharge, write drivers and sense
   amplifiers) 206 uA, the 8 unselected columns' precharge 62 uA, rowdec 22 uA, and about 3 uA on
-  VDD. No attempt has been made yet. The timing block's clock, LCLK and PCHB drivers and the
+  VDD. The timing block's clock, LCLK and PCHB drivers and the
   sense amplifiers' full-swing nodes are the first places to look; the sense amplifier's offset
   (3.4 to 3.7 mV sigma against 8 mV) leaves room to shrink its NMOS pair. In a write the wordline
   stays open for the whole high phase, so the half-selected columns discharge their bitlines
   fully; a self-timed write cut-off has to keep the write time at sf (300 ps from wordline to cell
   flip in the slice bench).
+  - Attempt 1, not adopted: the sense amplifier's NMOS pair halved to two 2/0.5 instances a side,
+    in a scratch copy (`signoff sim` of the power bench at tt and of the offset bench at tt with
+    40 samples, schematic). Active power fell only from 0.781 to 0.772 mW while the offset sigma
+    rose from 3.68 to 5.58 mV, so the SA's own nodes are a small share and the pair stays as it
+    is. The write drivers' full-swing data lines, the output latches and the timing drivers
+    remain to be measured.
+
