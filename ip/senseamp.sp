@@ -1,6 +1,6 @@
 * sram32x8 sense amplifier: latch type with PMOS isolation, output latch and QI driver
 .subckt senseamp DL DLB SAE LE QCLR QI PCHB VDDP VSS
-* isolation, open while SAE = 0 so ST/SC precharge from DL/DLB
+* isolation, open while SAE = 0 so ST/SC follow DL/DLB until the sense
 xit ST SAE DL VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xic SC SAE DLB VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS pair, 8/0.5 a side as two halves for common centroid (offset budget)

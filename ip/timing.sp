@@ -114,8 +114,8 @@ xn21 n22 wel n21 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xn20 n21 sel VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp23 c1 c0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn23 c1 c0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* chain length: the knob for the bitline split at SAE; 7 pairs give about
-* 250 mV of data-line split at ss and stop the bitlines short of a full swing
+* chain length: the knob for the bitline split at SAE, about 61 ps a pair at tt;
+* at 15 pairs the bitlines swung fully at ss before SAE, so 7
 xd1 c1 d1 VDDP VSS timing_dly
 xd2 d1 d2 VDDP VSS timing_dly
 xd3 d2 d3 VDDP VSS timing_dly

@@ -79,6 +79,9 @@ met. Block benches named here were run on the schematic at the corner given.
 - **Benches ran on ngspice's SPARSE solver.** signoff's run setup does not select KLU, and the
   first access run took 5.8 minutes for three 210 ns transients. `.option klu` now sits in the
   bench harness.
+- **The first read after the collapsed wake would have raised no Q bit** (seen in the generated
+  stimulus, before any run). It read word 0, which holds 0x00 in the checkerboard, so the wake
+  had no rising bit to be timed on. That read now takes word 1 (0xFF).
 - **Non-increasing PWL time points.** The stimulus gave CSB and WEB an initial event at the same
   time as their starting level, which ngspice warns about and reorders. Initial levels are now
   the first point of each source, and the generator refuses any later event that does not move
