@@ -5,7 +5,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) 
-tran 0.1n $&tstop
+tran 0.1n $&tstop 0 0.5n
 wrdata waves.txt v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) 
 .endc
 .end

@@ -4,6 +4,8 @@
 .include ../ip/sram32x8_core.sp
 
 .option klu
+* skip evaluating devices whose terminals did not move: about 12% less CPU
+.option bypass=1
 * The XSPICE bridges lower trtol from 7 to 1 for the whole circuit. Leave it so: at 7 the
 * time step grew to 0.6 ns through the wake and bit cells flipped within one step.
 
