@@ -59,11 +59,17 @@ unit:
 # unit tests, then every configuration whole, then the pending list
 test: all unit signoff
 
+# wall and CPU time of each configuration; the CPU time is the shell's waited-for children
+# (signoff and every simulation under it), read from /proc in clock ticks
+CHILD_TICKS = awk '{print $$16 + $$17}' /proc/$$$$/stat
+
 signoff: all
-	@cd $(ROOT) && for config in $(RUN_CONFIGS); do \
-	    start=$$(date +%s); \
+	@cd $(ROOT) && tick=$$(getconf CLK_TCK) && for config in $(RUN_CONFIGS); do \
+	    start=$$(date +%s); cpu=$$($(CHILD_TICKS)); \
 	    signoff run $${config#$(ROOT)/} || exit 1; \
-	    echo "$${config#$(ROOT)/}: $$(( $$(date +%s) - start )) s"; \
+	    wall=$$(( $$(date +%s) - start )); cpu=$$(( $$($(CHILD_TICKS)) - cpu )); \
+	    echo "$${config#$(ROOT)/}: wall $$(( wall / 60 )) min $$(( wall % 60 )) s," \
+	        "CPU $$(( cpu / tick / 60 )) min"; \
 	done
 	@echo "== signoff/pending"
 	@cat $(ROOT)/signoff/pending

@@ -61,7 +61,12 @@ def test_read_strobes_and_wake_record(tmp_path):
     assert len([r for r in data["reads"] if r["group"] == "retained_b"]) == 32
     assert all(w["expect"] for w in data["wakes"])
     for read in data["reads"]:
-        assert read["t_strobe"] == pytest.approx(read["t_clk"] + st.PERIOD_NS - st.STROBE_NS)
+        if read["group"] == "pd_edge":
+            # sampled after the user's next rise, which the sequencer also takes into RETAIN
+            assert read["t_strobe"] == pytest.approx(read["t_clk"] + st.PERIOD_NS + st.Q_HOLD_NS)
+            assert read["t_clk"] + st.PERIOD_NS in p.rises
+        else:
+            assert read["t_strobe"] == pytest.approx(read["t_clk"] + st.PERIOD_NS - st.STROBE_NS)
     text = (tmp_path / "retention.sp").read_text()
     assert text.count("vstim_") == len(st.PINS)
 

@@ -14,6 +14,7 @@ EDGE_NS = 0.1          # source edge; the kit buffers then give the pins their o
 HOLD_NS = 0.3          # inputs move this long after a rise
 SETUP_NS = 0.5         # the access bench moves them this long before a rise
 STROBE_NS = 0.2        # Q is sampled this long before the next rise
+Q_HOLD_NS = 0.1        # read data stays on Q this long after the next rise
 FIRST_RISE_NS = 10.0
 
 PINS = (["clk", "csb", "web", "pd", "rstb"] + [f"a{i}" for i in range(5)]
@@ -289,6 +290,9 @@ def retention():
         p.read(addr, checkerboard(addr), "retained_b")
     # a read accepted on the power-down edge stays on Q for the user's next edge
     p.power_down(30.0, edge_op=lambda: p.read(9, checkerboard(9), "pd_edge"))
+    # QCLR clears Q after the rise that enters RETAIN: check the data is still there just after it
+    edge = next(r for r in p.reads if r["group"] == "pd_edge")
+    edge["t_strobe"] = edge["t_clk"] + PERIOD_NS + Q_HOLD_NS
     p.idle()
     # (a) the specified sequence: a write on the power-down edge (word 31 turns from 0x00 to
     # 0xFF over the checkerboard the array still holds), 1 us with CLK held, a wake, every bit
