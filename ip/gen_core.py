@@ -11,6 +11,7 @@ WIRE_FF = {
     "dl": 20.0,      # a 2-column io: mux, write driver and sense amplifier
     "pchb": 60.0,    # across 16 columns
     "sae": 60.0,
+    "rdwb": 40.0,
     "le": 40.0,
     "wen": 60.0,
     "lclk": 60.0,
@@ -41,7 +42,7 @@ def main():
     out.append("")
 
     out.append("* clocks and control")
-    out.append("xtiming CLK CSB WEB A0 isoi pchb wlen sae le wen lclk sel0 sel0b sel1 sel1b "
+    out.append("xtiming CLK CSB WEB A0 isoi pchb wlen sae rdwb le wen lclk sel0 sel0b sel1 sel1b "
                "vddp VSS timing")
     out.append(f"xrowdec A1 A2 A3 A4 lclk wlen isoi {WLS} VDD vddp VSS rowdec")
     out.append("")
@@ -49,7 +50,7 @@ def main():
     out.append("* 8 io: column 0 in the drawn slice, column 1 beside it (bit i in columns 2i, 2i+1)")
     for i in range(8):
         out.append(f"xslice{i} bl{2 * i} blb{2 * i} dl{i} dlb{i} {WLS} pchb sel0 sel0b D{i} wen "
-                   f"lclk sae le qclri qi{i} VDD vddp vssa VSS colslice")
+                   f"lclk sae rdwb le qclri qi{i} VDD vddp vssa VSS colslice")
         out.append(f"xcolumn{i} bl{2 * i + 1} blb{2 * i + 1} dl{i} dlb{i} {WLS} pchb sel1 sel1b "
                    f"VDD vddp vssa VSS column")
     out.append("")
@@ -64,7 +65,7 @@ def main():
         out.append(cap(f"dl{i}", f"dl{i}", "VSS", WIRE_FF["dl"]))
         out.append(cap(f"dlb{i}", f"dlb{i}", "VSS", WIRE_FF["dl"]))
         out.append(cap(f"qi{i}", f"qi{i}", "VSS", WIRE_FF["qi"]))
-    for net in ["pchb", "sae", "le", "wen", "lclk", "isoi", "qclri"]:
+    for net in ["pchb", "sae", "rdwb", "le", "wen", "lclk", "isoi", "qclri"]:
         out.append(cap(net, net, "VSS", WIRE_FF[net]))
     for net in ["sel0", "sel0b", "sel1", "sel1b"]:
         out.append(cap(net, net, "VSS", WIRE_FF["sel"]))

@@ -1,4 +1,4 @@
-* timing: clock buffer, CSB/WEB/A0 latches, PCHB, WLEN, SAE chain, LE, WEN, LCLK, column select
+* timing: clock buffer, CSB/WEB/A0 latches, PCHB, WLEN, SAE chain, RDWB, LE, WEN, LCLK, column select
 
 * transparent-low latch, input on a gate (R12)
 .subckt timing_lat D LCK LKB Q QB VDDP VSS
@@ -38,7 +38,7 @@ xp4 OUT YB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xn4 OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 
-.subckt timing CLK CSB WEB A0 ISO PCHB WLEN SAE LE WEN LCLK SEL0 SEL0B SEL1 SEL1B VDDP VSS
+.subckt timing CLK CSB WEB A0 ISO PCHB WLEN SAE RDWB LE WEN LCLK SEL0 SEL0B SEL1 SEL1B VDDP VSS
 * clock pin gate, small (a running clock in retention costs its charge)
 xp1 ckb CLK VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xn1 ckb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
@@ -123,13 +123,24 @@ xd4 d3 d4 VDDP VSS timing_dly
 xd5 d4 d5 VDDP VSS timing_dly
 xd6 d5 d6 VDDP VSS timing_dly
 xd7 d6 d7 VDDP VSS timing_dly
-* SAE = chain and not ISO; 8 SA tails and isolation gates (~64 um) + wire
+* SAE = chain and not ISO; 8 SA tails and 16 reset gates (~80 um) + wire
 xp24 saen d7 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp25 saen isob VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn25 saen d7 n25 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn24 n25 isob VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp26 SAE saen VDDP VDDP sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn26 SAE saen VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* RDWB = not (CLK and sel and read) or chain near its end: the SA listens only
+* in a selected read. Tapped one pair before SAE so the isolation is off before
+* the tail conducts; a tail firing into DL drags the bitline down
+xp41 rdn0 c0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp40 rdl d6 rdn0 VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn40 rdl d6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xn41 rdl c0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 isolation gates (16 um) + wire
+xp42 RDWB rdl VDDP VDDP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn42 RDWB rdl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LE = SAE and CLK; 8 latch gates + wire
 xp27 len SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

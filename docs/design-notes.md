@@ -18,6 +18,19 @@ met. Block benches named here were run on the schematic at the corner given.
 - **The SA's PMOS isolation cannot pass a low DL.** The SA nodes bottom out near |Vtp| (about
   1.05 V at tt) in a write. This is harmless for reads; QI stays put in a write only because LE
   stays low, which the timing guarantees.
+- **The isolation conducted in writes** (power bench at tt, first core). Gated by SAE, it stayed
+  open in every cycle that fired no SAE, so a written DL left ST or SC near 1 V for the whole high
+  phase and the S or R inverter conducted, about 30 uA a slice through each write. The isolation
+  now has its own gate, RDWB, low only while CLK is high in a selected read and until the sense
+  chain has nearly run out. RDWB rises from the chain's sixth pair, one pair before SAE, so the
+  isolation is off before the tail conducts.
+- **The output latch did not hold with S and R both high near the trip point** (offset bench at
+  ss). With both SA nodes near 0.6 V, S and R sat part-way up and both stacks of the output latch
+  conducted a little, so QI crept towards 1.34 V before the amplifier committed. The S and R
+  inverters are now skewed to trip near 1 V (PMOS 3 um, NMOS 0.42 um), so any common-mode dip
+  drives both fully high, and RB, skewed low, shuts the set stack as R rises. A scratch run of the
+  offset deck at ss, -40 C without mismatch, at vin = 0.2 mV held QI at 0 V with S and R at 1.62 V
+  for 20 ns until the latch committed, and at vin = 1 mV set QI cleanly once ST had recovered.
 
 ## Row decoder and timing
 
