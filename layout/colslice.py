@@ -44,7 +44,61 @@ DEVICES = {
     "xw0b": ("n", 2.0, 0.15, "W0", "DF", "VSS"),
     "xh0": ("p", 0.84, 0.15, "DL", "DLB", "VDDP"),
     "xh1": ("p", 0.84, 0.15, "DLB", "DL", "VDDP"),
+
+    # sense amplifier
+    "xit": ("p", 1.0, 0.15, "ST", "SAE", "DL"),
+    "xic": ("p", 1.0, 0.15, "SC", "SAE", "DLB"),
+    "xnt0": ("n", 4.0, 0.5, "ST", "SC", "TAIL"),
+    "xnt1": ("n", 4.0, 0.5, "ST", "SC", "TAIL"),
+    "xnc0": ("n", 4.0, 0.5, "SC", "ST", "TAIL"),
+    "xnc1": ("n", 4.0, 0.5, "SC", "ST", "TAIL"),
+    "xpt": ("p", 4.0, 0.5, "ST", "SC", "VDDP"),
+    "xpc": ("p", 4.0, 0.5, "SC", "ST", "VDDP"),
+    "xrt1": ("p", 2.0, 0.15, "rt", "SAE", "VDDP"),
+    "xrt0": ("p", 2.0, 0.15, "ST", "PCHB", "rt"),
+    "xrc1": ("p", 2.0, 0.15, "rc", "SAE", "VDDP"),
+    "xrc0": ("p", 2.0, 0.15, "SC", "PCHB", "rc"),
+    "xtl": ("n", 6.0, 0.15, "TAIL", "SAE", "VSS"),
+    "xsn": ("n", 1.5, 0.15, "S", "SC", "VSS"),
+    "xsp": ("p", 2.0, 0.15, "S", "SC", "VDDP"),
+    "xrn": ("n", 1.5, 0.15, "R", "ST", "VSS"),
+    "xrp": ("p", 2.0, 0.15, "R", "ST", "VDDP"),
+    "xrbn": ("n", 1.5, 0.15, "RB", "R", "VSS"),
+    "xrbp": ("p", 3.0, 0.15, "RB", "R", "VDDP"),
+    "xlen": ("n", 1.0, 0.15, "LEB", "LE", "VSS"),
+    "xlep": ("p", 2.0, 0.15, "LEB", "LE", "VDDP"),
+    "xls2": ("n", 2.0, 0.15, "LB", "LE", "LS1"),
+    "xls1": ("n", 2.0, 0.15, "LS1", "S", "LS0"),
+    "xls0": ("n", 2.0, 0.15, "LS0", "RB", "VSS"),
+    "xlr2": ("p", 6.0, 0.15, "LB", "LEB", "LR1"),
+    "xlr1": ("p", 6.0, 0.15, "LR1", "RB", "LR0"),
+    "xlr0": ("p", 6.0, 0.15, "LR0", "S", "VDDP"),
+    "xclr": ("n", 1.0, 0.15, "L", "QCLR", "VSS"),
+    "xkn0": ("n", 0.42, 1.0, "LB", "L", "VSS"),
+    "xkp0": ("p", 0.42, 1.0, "LB", "L", "VDDP"),
+    "xkn1": ("n", 0.42, 0.15, "L", "LB", "VSS"),
+    "xkp1": ("p", 0.42, 0.15, "L", "LB", "VDDP"),
+    "xqn": ("n", 3.0, 0.15, "QI", "LB", "VSS"),
+    "xqp": ("p", 4.0, 0.15, "QI", "LB", "VDDP"),
 }
+
+# fingers of the wider devices, each finger a device of w / fingers
+FINGERS = {"xtl": 2, "xpt": 2, "xpc": 2, "xlr0": 2, "xlr1": 2, "xlr2": 2, "xqp": 2}
+
+# dummies at the ends of the amplifier's pairs, every terminal on the rail; LVS drops them
+DUMMIES = {
+    "dummy_n": ("n", 4.0, 0.5, "VSS", "VSS", "VSS"),
+    "dummy_p": ("p", 2.0, 0.5, "VDDP", "VDDP", "VDDP"),
+}
+
+
+def device(name):
+    """Type, finger width, length, drain, gate, source of one drawn finger."""
+    if name in DUMMIES:
+        return DUMMIES[name]
+    kind, w, l, drain, gate, source = DEVICES[name]
+    return kind, w / FINGERS.get(name, 1), l, drain, gate, source
+
 
 # layers (GDS layer, datatype)
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
@@ -236,19 +290,19 @@ def strap(layout, width, well, lines):
 
 def strip_columns(row, sequence):
     """Contacts sit at even places of a strip and gates at odd ones; None is a series node."""
-    devices = [DEVICES[name] for name in sequence[1::2]]
+    devices = [device(name) for name in sequence[1::2]]
     if {dev[0] for dev in devices} != {row} or len({dev[1] for dev in devices}) != 1:
         raise ValueError(f"strip {sequence} mixes types or widths")
     if sequence[0] is None or sequence[-1] is None:
         raise ValueError(f"strip {sequence} must end on contacts")
     for i in range(1, len(sequence), 2):
-        _, _, _, drain, _, source = DEVICES[sequence[i]]
+        _, _, _, drain, _, source = device(sequence[i])
         ends = {sequence[i - 1], sequence[i + 1]} - {None}
         if not ends <= {drain, source}:
             raise ValueError(f"{sequence[i]} drawn between {ends}, not {drain} and {source}")
     for i in range(2, len(sequence) - 1, 2):
         if sequence[i] is None:
-            left, right = DEVICES[sequence[i - 1]], DEVICES[sequence[i + 1]]
+            left, right = device(sequence[i - 1]), device(sequence[i + 1])
             if len({left[3], left[5]} & {right[3], right[5]}) != 1:
                 raise ValueError(f"{sequence[i - 1]} and {sequence[i + 1]} share no single node")
 
@@ -257,17 +311,17 @@ def strip_columns(row, sequence):
     for i, item in enumerate(sequence[1:], 1):
         x, _, _, size, stagger = columns[-1]
         if i % 2:
-            l = DEVICES[item][2]
+            _, _, l, _, gate, _ = device(item)
             if sequence[i - 1] is None:
-                columns.append((x + max(PITCH, (size + l) / 2 + 0.21), "g", DEVICES[item][4], l, 1 - stagger))
+                columns.append((x + max(PITCH, (size + l) / 2 + 0.21), "g", gate, l, 1 - stagger))
             else:
-                columns.append((x + max(PITCH, 0.14 + l / 2), "g", DEVICES[item][4], l, 0))
+                columns.append((x + max(PITCH, 0.14 + l / 2), "g", gate, l, 0))
         elif item is not None:
             columns.append((x + max(PITCH, 0.14 + size / 2), "c", item, 0.17, 0))
     return columns, devices[0][1], columns[-1][0] + 0.145
 
 
-def tier(d, x0, y0, strips, spines=(), gap=2.3):
+def tier(d, x0, y0, strips, spines=(), gap=2.4):
     """Periphery tier: VSS rail, NMOS row, PMOS row, VDDP rail, and a met2 track a net."""
     placed = []
     x = x0 + 1.3
@@ -381,23 +435,69 @@ WRITE_TIER = [
     ("n", ["DF", "xen", "VSS"]),
 ]
 
+# sense amplifier: the NMOS pair in common centroid (ABBA) between dummies, the PMOS pair
+# likewise, isolation and reset on either side
+SENSE_TIER = [
+    ("p", ["DL", "xit", "ST"]),
+    ("n", ["VSS", "dummy_n", "VSS"]),
+    ("n", ["ST", "xnt0", "TAIL", "xnc0", "SC", "xnc1", "TAIL", "xnt1", "ST"]),
+    ("n", ["VSS", "dummy_n", "VSS"]),
+    ("p", ["VDDP", "dummy_p", "VDDP"]),
+    ("p", ["ST", "xpt", "VDDP", "xpc", "SC", "xpc", "VDDP", "xpt", "ST"]),
+    ("p", ["VDDP", "dummy_p", "VDDP"]),
+    ("p", ["SC", "xic", "DLB"]),
+    ("n", ["TAIL", "xtl", "VSS", "xtl", "TAIL"]),
+    ("p", ["ST", "xrt0", None, "xrt1", "VDDP", "xrc1", None, "xrc0", "SC"]),
+    ("n", ["R", "xrn", "VSS", "xsn", "S"]),
+    ("p", ["R", "xrp", "VDDP", "xsp", "S"]),
+    ("n", ["RB", "xrbn", "VSS"]),
+    ("p", ["LEB", "xlep", "VDDP"]),
+    ("n", ["LEB", "xlen", "VSS", "xclr", "L"]),
+    ("p", ["RB", "xrbp", "VDDP", "xlr0", "LR0", "xlr1", "LR1", "xlr2", "LB",
+           "xlr2", "LR1", "xlr1", "LR0", "xlr0", "VDDP"]),
+    ("n", ["LB", "xls2", None, "xls1", None, "xls0", "VSS"]),
+    ("n", ["LB", "xkn0", "VSS", "xkn1", "L"]),
+    ("p", ["LB", "xkp0", "VDDP", "xkp1", "L"]),
+    ("n", ["QI", "xqn", "VSS"]),
+    ("p", ["QI", "xqp", "VDDP", "xqp", "QI"]),
+]
+
+
+def check_drawn(tiers):
+    """Every periphery device of the table drawn as often as it has fingers."""
+    drawn = [name for strips in tiers for _, sequence in strips for name in sequence[1::2]]
+    for name in DEVICES:
+        if name in ("xpg", "xpd", "xpu"):
+            continue
+        if drawn.count(name) != FINGERS.get(name, 1):
+            raise ValueError(f"{name} drawn {drawn.count(name)} times")
+
+
 PORTS = ["BL", "BLB", "DL", "DLB"] + [f"WL{i}" for i in range(16)] + [
     "PCHB", "SEL", "SELB", "D", "WEN", "LCLK", "SAE", "LE", "QCLR", "QI",
     "VDD", "VDDP", "VSSA", "VSS"]
 
 
 def main(path):
+    check_drawn([WRITE_TIER, SENSE_TIER])
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("colslice")
     d = Drawing(layout, top)
     cell, width, height, well, lines = bitcell(layout)
     ends = strap(layout, width, well, lines)
-    ax = 1.3
-    spine = {net: ax + lines[net] for net in ("BL", "BLB")}
 
-    # write tier at the bottom for now
-    write = tier(d, 0, 0, WRITE_TIER, spines=[("BL", spine["BL"]), ("BLB", spine["BLB"])])
+    # met3 spines: power at the left edge, bitlines from the array, data lines between tiers
+    ax = 1.3
+    spine = {"VSS": 0.3, "VDDP": 0.95, "DL": 3.0, "DLB": 3.8, "PCHB": 4.6,
+             "BL": ax + lines["BL"], "BLB": ax + lines["BLB"]}
+
+    # tiers from the bottom: sense amplifier, then write driver and column periphery
+    sense = tier(d, 0, 0, SENSE_TIER, [(net, spine[net]) for net in ("DL", "DLB", "PCHB")])
+    write = tier(d, 0, sense["top"] + 0.5, WRITE_TIER,
+                 [(net, spine[net]) for net in ("DL", "DLB", "PCHB", "BL", "BLB")])
+    for net in ("DL", "DLB", "PCHB"):
+        d.box(MET3, spine[net] - 0.17, sense["tracks"][net], spine[net] + 0.17, write["tracks"][net])
 
     # array: 16 cells, odd rows mirrored so that edge contacts are shared
     ay = write["top"] + 3.2
@@ -420,22 +520,26 @@ def main(path):
         d.box(MET3, spine[net] - 0.17, write["tracks"][net], spine[net] + 0.17, ay - 2.6)
         d.label(MET2, spine[net], top_edge - 0.8, net, 0.26, 0.3)
 
-    # VSS spine from the tiers to both tap rows
-    xvss = 0.3
+    # power spines: VDDP joins the tiers, VSS the tiers and both tap rows of the array
+    for rail, ys in (("VDDP", [sense["vddp"], write["vddp"]]),
+                     ("VSS", [sense["vss"], write["vss"], ay - 2.15, top_edge + 2.15])):
+        x = spine[rail]
+        for y in ys:
+            d.via(x, y)
+            d.via2(x, y)
+        d.box(MET3, x - 0.17, min(ys), x + 0.17, max(ys))
     for y in (ay - 2.15, top_edge + 2.15):
-        d.box(MET1, xvss - 0.2, y - 0.15, ax + 0.1, y + 0.15)
-        d.via(xvss, y, "y", "y")
-        d.via2(xvss, y)
-    d.via(xvss, write["vss"], "y", "y")
-    d.via2(xvss, write["vss"])
-    d.box(MET3, xvss - 0.17, write["vss"], xvss + 0.17, top_edge + 2.15)
+        d.box(MET1, spine["VSS"] - 0.2, y - 0.15, ax + 0.1, y + 0.15)
 
+    # port labels
     d.label(MET2, ax + lines["VDD"], top_edge - 0.8, "VDD", 0.26, 0.3)
     d.label(MET2, ax + lines["VSSA"], top_edge - 0.8, "VSSA", 0.26, 0.3)
     d.label(MET1, write["x1"] - 1.0, write["vddp"], "VDDP")
     d.label(MET1, write["x1"] - 1.0, write["vss"], "VSS")
-    for net in ("DL", "DLB", "PCHB", "SEL", "SELB", "D", "WEN", "LCLK"):
-        d.label(MET2, sum(write["spans"][net]) / 2, write["tracks"][net], net)
+    for block, nets in ((write, ("DL", "DLB", "PCHB", "SEL", "SELB", "D", "WEN", "LCLK")),
+                        (sense, ("SAE", "LE", "QCLR", "QI"))):
+        for net in nets:
+            d.label(MET2, sum(block["spans"][net]) / 2, block["tracks"][net], net)
 
     layout.write(path)
 
