@@ -321,8 +321,12 @@ def strip_columns(row, sequence):
     return columns, devices[0][1], columns[-1][0] + 0.145
 
 
-def tier(d, x0, y0, strips, spines=(), gap=2.4):
-    """Periphery tier: VSS rail, NMOS row, PMOS row, VDDP rail, and a met2 track a net."""
+def tier(d, x0, y0, strips, spines=(), matched=(), gap=2.4):
+    """Periphery tier: VSS rail, NMOS row, PMOS row, VDDP rail, and a met2 track a net.
+
+    Each matched group of nets gets neighbouring tracks, the first and last of one length,
+    the second and second last likewise.
+    """
     placed = []
     x = x0 + 1.3
     for row, sequence in strips:
@@ -350,7 +354,13 @@ def tier(d, x0, y0, strips, spines=(), gap=2.4):
     def height(net):
         ys = [y_ntop if s[0] == "n" else y_pbot for s in placed for c in s[4] if c[2] == net]
         return sum(ys) / len(ys)
-    tracks = {net: low + i * TRACK for i, net in enumerate(sorted(nets, key=height))}
+    order = sorted(nets, key=height)
+    for group in matched:
+        for net in group[1:]:
+            order.remove(net)
+        start = order.index(group[0]) + 1
+        order[start:start] = group[1:]
+    tracks = {net: low + i * TRACK for i, net in enumerate(order)}
     reach = {net: [] for net in nets}
 
     for row, xs, w, length, columns in placed:
@@ -391,6 +401,9 @@ def tier(d, x0, y0, strips, spines=(), gap=2.4):
     for net, x in spines:
         d.via2(x, tracks[net], "x")
         reach[net] += [x - 0.04, x + 0.04]
+    for group in matched:
+        for a, b in zip(group, reversed(group)):
+            reach[a] = reach[b] = reach[a] + reach[b]
     spans = {}
     for net, xs in reach.items():
         spans[net] = (min(xs) - 0.16, max(xs) + 0.16)
@@ -435,21 +448,23 @@ WRITE_TIER = [
     ("n", ["DF", "xen", "VSS"]),
 ]
 
-# sense amplifier: the NMOS pair in common centroid (ABBA) between dummies, the PMOS pair
-# likewise, isolation and reset on either side
+# sense amplifier: both pairs in common centroid between dummies, the NMOS pair with ST at
+# its ends and the PMOS pair with SC, so that ST and SC carry the same diffusion and stubs
 SENSE_TIER = [
+    ("n", ["R", "xrn", "VSS"]),
+    ("p", ["R", "xrp", "VDDP"]),
     ("p", ["DL", "xit", "ST"]),
     ("n", ["VSS", "dummy_n", "VSS"]),
     ("n", ["ST", "xnt0", "TAIL", "xnc0", "SC", "xnc1", "TAIL", "xnt1", "ST"]),
     ("n", ["VSS", "dummy_n", "VSS"]),
     ("p", ["VDDP", "dummy_p", "VDDP"]),
-    ("p", ["ST", "xpt", "VDDP", "xpc", "SC", "xpc", "VDDP", "xpt", "ST"]),
+    ("p", ["SC", "xpc", "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC"]),
     ("p", ["VDDP", "dummy_p", "VDDP"]),
-    ("p", ["SC", "xic", "DLB"]),
     ("n", ["TAIL", "xtl", "VSS", "xtl", "TAIL"]),
     ("p", ["ST", "xrt0", None, "xrt1", "VDDP", "xrc1", None, "xrc0", "SC"]),
-    ("n", ["R", "xrn", "VSS", "xsn", "S"]),
-    ("p", ["R", "xrp", "VDDP", "xsp", "S"]),
+    ("p", ["SC", "xic", "DLB"]),
+    ("p", ["VDDP", "xsp", "S"]),
+    ("n", ["VSS", "xsn", "S"]),
     ("n", ["RB", "xrbn", "VSS"]),
     ("p", ["LEB", "xlep", "VDDP"]),
     ("n", ["LEB", "xlen", "VSS", "xclr", "L"]),
@@ -493,9 +508,11 @@ def main(path):
              "BL": ax + lines["BL"], "BLB": ax + lines["BLB"]}
 
     # tiers from the bottom: sense amplifier, then write driver and column periphery
-    sense = tier(d, 0, 0, SENSE_TIER, [(net, spine[net]) for net in ("DL", "DLB", "PCHB")])
+    sense = tier(d, 0, 0, SENSE_TIER, [(net, spine[net]) for net in ("DL", "DLB", "PCHB")],
+                 [("R", "ST", "SC", "S"), ("DL", "DLB")])
     write = tier(d, 0, sense["top"] + 0.5, WRITE_TIER,
-                 [(net, spine[net]) for net in ("DL", "DLB", "PCHB", "BL", "BLB")])
+                 [(net, spine[net]) for net in ("DL", "DLB", "PCHB", "BL", "BLB")],
+                 [("BL", "BLB"), ("DL", "DLB")])
     for net in ("DL", "DLB", "PCHB"):
         d.box(MET3, spine[net] - 0.17, sense["tracks"][net], spine[net] + 0.17, write["tracks"][net])
 
