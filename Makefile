@@ -36,7 +36,7 @@ RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all stim core run test unit signoff
 
-all: seq stim core
+all: seq stim core layout
 
 # bench stimulus and expected reads, generated from tools/stimulus.py
 stim: $(STIM)/macro.json
@@ -67,3 +67,21 @@ signoff: all
 	done
 	@echo "== signoff/pending"
 	@cat $(ROOT)/signoff/pending
+
+# ---------------------------------------------------------------- layout
+
+# klayout.db and klayout.lay come with the kit's Python; any python3 with the klayout module will do
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+GDS := $(BUILD)/gds
+
+.PHONY: layout picture
+
+layout: $(GDS)/colslice.gds
+
+$(GDS)/colslice.gds: $(ROOT)/layout/colslice.py
+	mkdir -p $(GDS)
+	$(KLAYOUT_PYTHON) $(ROOT)/layout/colslice.py $@
+
+# the slice's plot in docs/, committed
+picture: $(GDS)/colslice.gds
+	$(KLAYOUT_PYTHON) $(ROOT)/layout/plot.py $< $(ROOT)/docs/colslice.png
