@@ -1,8 +1,9 @@
 * sram32x8 sense amplifier: latch type with PMOS isolation, output latch and QI driver
-.subckt senseamp DL DLB SAE LE QCLR QI PCHB VDDP VSS
-* isolation, open while SAE = 0 so ST/SC follow DL/DLB until the sense
-xit ST SAE DL VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xic SC SAE DLB VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt senseamp DL DLB SAE RDWB LE QCLR QI PCHB VDDP VSS
+* isolation, open only while RDWB = 0 (selected read, before SAE): in a write
+* DL at 0 V would leave ST or SC near |Vtp| and the S or R inverter conducting
+xit ST RDWB DL VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xic SC RDWB DLB VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS pair, 8/0.5 a side as two halves for common centroid (offset budget)
 xnt0 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnt1 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,19 +24,22 @@ xrc1 rc SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.
 xrc0 SC PCHB rc VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, sized for the decision time
 xtl TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* set/reset sense, equal loads on ST and SC; drive the 8 um latch stacks
-xsn S SC VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsp S SC VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrn R ST VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrp R ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* reset and latch enable, active low for the pull-up
-xrbn RB R VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrbp RB R VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* set/reset sense, equal loads on ST and SC. Skewed to trip near 1 V: a
+* common-mode dip of the latch (both nodes near Vtn at ss) then drives S and R
+* both fully high, which the output latch holds, instead of leaving them mid-rail
+xsn S SC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp S SC VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrn R ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrp R ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* reset and latch enable, active low for the pull-up; RB skewed low so a
+* rising R blocks the set stack early
+xrbn RB R VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbp RB R VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlen LEB LE VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlep LEB LE VDDP VDDP sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * output latch node LB (QI = not LB), moves only while LE = 1:
 * set (S and not R) pulls it low, reset (R and not S) high; S and R both high
-* during the common-mode dip of a slow decision is a hold, not a glitch
+* is a hold
 xls2 LB LE LS1 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xls1 LS1 S LS0 VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xls0 LS0 RB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
