@@ -46,8 +46,8 @@ DEVICES = {
     "xh1": ("p", 0.84, 0.15, "DLB", "DL", "VDDP"),
 
     # sense amplifier
-    "xit": ("p", 1.0, 0.15, "ST", "SAE", "DL"),
-    "xic": ("p", 1.0, 0.15, "SC", "SAE", "DLB"),
+    "xit": ("p", 1.0, 0.15, "ST", "RDWB", "DL"),
+    "xic": ("p", 1.0, 0.15, "SC", "RDWB", "DLB"),
     "xnt0": ("n", 4.0, 0.5, "ST", "SC", "TAIL"),
     "xnt1": ("n", 4.0, 0.5, "ST", "SC", "TAIL"),
     "xnc0": ("n", 4.0, 0.5, "SC", "ST", "TAIL"),
@@ -59,12 +59,12 @@ DEVICES = {
     "xrc1": ("p", 2.0, 0.15, "rc", "SAE", "VDDP"),
     "xrc0": ("p", 2.0, 0.15, "SC", "PCHB", "rc"),
     "xtl": ("n", 6.0, 0.15, "TAIL", "SAE", "VSS"),
-    "xsn": ("n", 1.5, 0.15, "S", "SC", "VSS"),
-    "xsp": ("p", 2.0, 0.15, "S", "SC", "VDDP"),
-    "xrn": ("n", 1.5, 0.15, "R", "ST", "VSS"),
-    "xrp": ("p", 2.0, 0.15, "R", "ST", "VDDP"),
-    "xrbn": ("n", 1.5, 0.15, "RB", "R", "VSS"),
-    "xrbp": ("p", 3.0, 0.15, "RB", "R", "VDDP"),
+    "xsn": ("n", 0.42, 0.15, "S", "SC", "VSS"),
+    "xsp": ("p", 3.0, 0.15, "S", "SC", "VDDP"),
+    "xrn": ("n", 0.42, 0.15, "R", "ST", "VSS"),
+    "xrp": ("p", 3.0, 0.15, "R", "ST", "VDDP"),
+    "xrbn": ("n", 2.0, 0.15, "RB", "R", "VSS"),
+    "xrbp": ("p", 2.0, 0.15, "RB", "R", "VDDP"),
     "xlen": ("n", 1.0, 0.15, "LEB", "LE", "VSS"),
     "xlep": ("p", 2.0, 0.15, "LEB", "LE", "VDDP"),
     "xls2": ("n", 2.0, 0.15, "LB", "LE", "LS1"),
@@ -105,7 +105,7 @@ NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
 LICON, NPC, LI, MCON = (66, 44), (95, 20), (67, 20), (67, 44)
 MET1, VIA, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 NSDM, PSDM = (93, 44), (94, 20)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+TEXT = {MET1: (68, 5), MET2: (69, 5)}
 
 # column pitch of contacts and gates in the periphery: room for a 0.26 um met1 stub each
 PITCH = 0.45
@@ -116,6 +116,7 @@ class Drawing:
     def __init__(self, layout, cell):
         self.layout = layout
         self.cell = cell
+        self.labels = []
 
     def box(self, layer, x0, y0, x1, y1):
         index = self.layout.layer(*layer)
@@ -128,11 +129,10 @@ class Drawing:
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
         index = self.layout.layer(*TEXT[layer])
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        self.labels.append(text)
 
-    def mcon(self, x, y, li=True):
+    def mcon(self, x, y):
         self.square(MCON, x, y, 0.17)
-        if li:
-            self.square(LI, x, y, 0.17)
         self.box(MET1, x - 0.13, y - 0.145, x + 0.13, y + 0.145)
 
     def via(self, x, y, m1="y", m2="y"):
@@ -164,9 +164,11 @@ def bitcell(layout):
     """6T cell, 5.9 x 1.64 um, edge contacts shared with the mirrored neighbours."""
     cell = layout.create_cell("bitcell")
     d = Drawing(layout, cell)
-    _, wpg, l, *_ = DEVICES["xpg"]
-    wpd = DEVICES["xpd"][1]
-    wpu = DEVICES["xpu"][1]
+    _, wpg, lpg, *_ = DEVICES["xpg"]
+    _, wpd, l, *_ = DEVICES["xpd"]
+    _, wpu, lpu, *_ = DEVICES["xpu"]
+    if lpu != l:
+        raise ValueError("pullup and pulldown share their gate poly: give them one length")
     height = 1.64
 
     # x: pulldown strip, well, pullup, gate contacts, pullup, well, pulldown strip
@@ -203,8 +205,8 @@ def bitcell(layout):
         d.diff_contact(x, y)
 
     # wordline poly, one piece a side, each with its contact
-    d.box(POLY, 0.05, wl0, xl + wpg + 0.13, wl0 + l)
-    d.box(POLY, xr - wpg - 0.13, wl0, width - 0.05, wl0 + l)
+    d.box(POLY, 0.05, wl0, xl + wpg + 0.13, wl0 + lpg)
+    d.box(POLY, xr - wpg - 0.13, wl0, width - 0.05, wl0 + lpg)
     for x in (0.215, width - 0.215):
         d.square(LICON, x, 0.275, 0.17)
         d.box(POLY, x - 0.165, wl0, x + 0.165, 0.41)
@@ -258,6 +260,8 @@ def strap(layout, width, well, lines):
     cell = layout.create_cell("strap")
     d = Drawing(layout, cell)
     well0, well1 = well
+
+    # implants in bands, so that no two of a kind meet at a corner
     d.box(NSDM, 0, -0.3, well0, 0)
     d.box(PSDM, well0, -0.3, well1, 0)
     d.box(NSDM, well1, -0.3, width, 0)
@@ -284,7 +288,6 @@ def strap(layout, width, well, lines):
     d.square(MCON, xvdd, -1.4, 0.17)
     d.via(xvdd, -1.4)
     d.box(MET2, xvdd - 0.13, -1.4, xvdd + 0.13, 0)
-
     return cell
 
 
@@ -384,7 +387,7 @@ def tier(d, x0, y0, strips, spines=(), matched=(), gap=2.4):
                     pad = y_pbot - 0.33 - 0.55 * stagger
                     d.box(POLY, x - l / 2, pad, x + l / 2, bottom + w + 0.13)
                 d.poly_contact(x, pad, max(l, 0.27) / 2)
-                d.mcon(x, pad, li=False)
+                d.mcon(x, pad)
                 span = (pad - 0.145, pad + 0.145)
             if net == rails[row]:
                 rail = (y0, y0 + 0.48) if row == "n" else (y_vddp - 0.24, y_vddp + 0.24)
@@ -466,10 +469,10 @@ SENSE_TIER = [
     ("p", ["VDDP", "xsp", "S"]),
     ("n", ["VSS", "xsn", "S"]),
     ("n", ["RB", "xrbn", "VSS"]),
-    ("p", ["LEB", "xlep", "VDDP"]),
+    ("p", ["LEB", "xlep", "VDDP", "xrbp", "RB"]),
     ("n", ["LEB", "xlen", "VSS", "xclr", "L"]),
-    ("p", ["RB", "xrbp", "VDDP", "xlr0", "LR0", "xlr1", "LR1", "xlr2", "LB",
-           "xlr2", "LR1", "xlr1", "LR0", "xlr0", "VDDP"]),
+    ("p", ["VDDP", "xlr0", "LR0", "xlr1", "LR1", "xlr2", "LB", "xlr2", "LR1", "xlr1", "LR0",
+           "xlr0", "VDDP"]),
     ("n", ["LB", "xls2", None, "xls1", None, "xls0", "VSS"]),
     ("n", ["LB", "xkn0", "VSS", "xkn1", "L"]),
     ("p", ["LB", "xkp0", "VDDP", "xkp1", "L"]),
@@ -489,7 +492,7 @@ def check_drawn(tiers):
 
 
 PORTS = ["BL", "BLB", "DL", "DLB"] + [f"WL{i}" for i in range(16)] + [
-    "PCHB", "SEL", "SELB", "D", "WEN", "LCLK", "SAE", "LE", "QCLR", "QI",
+    "PCHB", "SEL", "SELB", "D", "WEN", "LCLK", "SAE", "RDWB", "LE", "QCLR", "QI",
     "VDD", "VDDP", "VSSA", "VSS"]
 
 
@@ -554,9 +557,11 @@ def main(path):
     d.label(MET1, write["x1"] - 1.0, write["vddp"], "VDDP")
     d.label(MET1, write["x1"] - 1.0, write["vss"], "VSS")
     for block, nets in ((write, ("DL", "DLB", "PCHB", "SEL", "SELB", "D", "WEN", "LCLK")),
-                        (sense, ("SAE", "LE", "QCLR", "QI"))):
+                        (sense, ("SAE", "RDWB", "LE", "QCLR", "QI"))):
         for net in nets:
             d.label(MET2, sum(block["spans"][net]) / 2, block["tracks"][net], net)
+    if sorted(d.labels) != sorted(PORTS):
+        raise ValueError(f"labels {sorted(d.labels)} are not the ports {sorted(PORTS)}")
 
     layout.write(path)
 
