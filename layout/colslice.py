@@ -468,6 +468,10 @@ SENSE_TIER = [
     ("p", ["SC", "xic", "DLB"]),
     ("p", ["VDDP", "xsp", "S"]),
     ("n", ["VSS", "xsn", "S"]),
+]
+
+# output latch, its keeper and the QI driver
+LATCH_TIER = [
     ("n", ["RB", "xrbn", "VSS"]),
     ("p", ["LEB", "xlep", "VDDP", "xrbp", "RB"]),
     ("n", ["LEB", "xlen", "VSS", "xclr", "L"]),
@@ -497,7 +501,7 @@ PORTS = ["BL", "BLB", "DL", "DLB"] + [f"WL{i}" for i in range(16)] + [
 
 
 def main(path):
-    check_drawn([WRITE_TIER, SENSE_TIER])
+    check_drawn([WRITE_TIER, SENSE_TIER, LATCH_TIER])
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("colslice")
@@ -505,19 +509,21 @@ def main(path):
     cell, width, height, well, lines = bitcell(layout)
     ends = strap(layout, width, well, lines)
 
-    # met3 spines: power at the left edge, bitlines from the array, data lines between tiers
+    # write tier at the bottom, the array over its left end, the amplifier beside the array
     ax = 1.3
-    spine = {"VSS": 0.3, "VDDP": 0.95, "DL": 3.0, "DLB": 3.8, "PCHB": 4.6,
-             "BL": ax + lines["BL"], "BLB": ax + lines["BLB"]}
-
-    # tiers from the bottom: sense amplifier, then write driver and column periphery
-    sense = tier(d, 0, 0, SENSE_TIER, [(net, spine[net]) for net in ("DL", "DLB", "PCHB")],
-                 [("R", "ST", "SC", "S"), ("DL", "DLB")])
-    write = tier(d, 0, sense["top"] + 0.5, WRITE_TIER,
+    sx = ax + width + 2.5
+    spine = {"BL": ax + lines["BL"], "BLB": ax + lines["BLB"],
+             "DL": sx + 2.0, "DLB": sx + 2.8, "PCHB": sx + 3.6, "R": sx + 4.4, "S": sx + 5.2}
+    write = tier(d, 0, 0, WRITE_TIER,
                  [(net, spine[net]) for net in ("DL", "DLB", "PCHB", "BL", "BLB")],
                  [("BL", "BLB"), ("DL", "DLB")])
-    for net in ("DL", "DLB", "PCHB"):
-        d.box(MET3, spine[net] - 0.17, sense["tracks"][net], spine[net] + 0.17, write["tracks"][net])
+    sense = tier(d, sx, write["top"] + 0.5, SENSE_TIER,
+                 [(net, spine[net]) for net in ("DL", "DLB", "PCHB", "R", "S")],
+                 [("R", "ST", "SC", "S"), ("DL", "DLB")])
+    latch = tier(d, sx, sense["top"] + 0.5, LATCH_TIER, [(net, spine[net]) for net in ("R", "S")])
+    for net, lower, upper in (("DL", write, sense), ("DLB", write, sense), ("PCHB", write, sense),
+                              ("R", sense, latch), ("S", sense, latch)):
+        d.box(MET3, spine[net] - 0.17, lower["tracks"][net], spine[net] + 0.17, upper["tracks"][net])
 
     # array: 16 cells, odd rows mirrored so that edge contacts are shared
     ay = write["top"] + 3.2
@@ -540,16 +546,17 @@ def main(path):
         d.box(MET3, spine[net] - 0.17, write["tracks"][net], spine[net] + 0.17, ay - 2.6)
         d.label(MET2, spine[net], top_edge - 0.8, net, 0.26, 0.3)
 
-    # power spines: VDDP joins the tiers, VSS the tiers and both tap rows of the array
-    for rail, ys in (("VDDP", [sense["vddp"], write["vddp"]]),
-                     ("VSS", [sense["vss"], write["vss"], ay - 2.15, top_edge + 2.15])):
-        x = spine[rail]
+    # power spines: VSS from the write tier to both tap rows of the array, and VSS and VDDP
+    # through the tiers
+    for x, ys in ((0.3, [write["vss"], ay - 2.15, top_edge + 2.15]),
+                  (sx + 0.3, [write["vss"], sense["vss"], latch["vss"]]),
+                  (sx + 0.95, [write["vddp"], sense["vddp"], latch["vddp"]])):
         for y in ys:
             d.via(x, y)
             d.via2(x, y)
         d.box(MET3, x - 0.17, min(ys), x + 0.17, max(ys))
     for y in (ay - 2.15, top_edge + 2.15):
-        d.box(MET1, spine["VSS"] - 0.2, y - 0.15, ax + 0.1, y + 0.15)
+        d.box(MET1, 0.1, y - 0.15, ax + 0.1, y + 0.15)
 
     # port labels
     d.label(MET2, ax + lines["VDD"], top_edge - 0.8, "VDD", 0.26, 0.3)
@@ -557,7 +564,7 @@ def main(path):
     d.label(MET1, write["x1"] - 1.0, write["vddp"], "VDDP")
     d.label(MET1, write["x1"] - 1.0, write["vss"], "VSS")
     for block, nets in ((write, ("DL", "DLB", "PCHB", "SEL", "SELB", "D", "WEN", "LCLK")),
-                        (sense, ("SAE", "RDWB", "LE", "QCLR", "QI"))):
+                        (sense, ("SAE", "RDWB")), (latch, ("LE", "QCLR", "QI"))):
         for net in nets:
             d.label(MET2, sum(block["spans"][net]) / 2, block["tracks"][net], net)
     if sorted(d.labels) != sorted(PORTS):
