@@ -19,6 +19,30 @@ met. Block benches named here were run on the schematic at the corner given.
   1.05 V at tt) in a write. This is harmless for reads; QI stays put in a write only because LE
   stays low, which the timing guarantees.
 
+## Column slice layout
+
+The slice is drawn by `layout/colslice.py`. Every check named here was run with `signoff run
+signoff/colslice.toml --only drc,lvs,pex` and every capacitance read from the extracted
+netlist that `signoff extract signoff/colslice.toml colslice` writes (wiring only, tt).
+
+- **The bit cell's two cross-coupled gate contacts were 0.206 um apart** (poly.2 in both decks).
+  The contact pads sit diagonally in the gap between the pullups, and 0.46 um between their
+  centres left too little room. The centres are now 0.55 um apart and the cell is 5.9 um wide.
+- **Implants met at a corner in the array's tap rows** (nsdm and psdm width and spacing). The
+  first tap row put the substrate and well taps side by side under the cell's implant columns.
+  The tap row now runs in full-width bands: the cell's columns, then psdm with the substrate taps,
+  then nsdm with the well tap.
+- **The array's well came within 0.9 um of the write tier's well** (nwell.2a). The array now
+  starts 3.2 um above the tier.
+- **A label's metal stood 0.135 um from a bitline pad** (met1.2). The metal drawn under each
+  wordline label was a 0.26 um square, wider than the 0.23 um line; it now matches the line.
+- **ST carried 2.6 fF more wiring than SC** on the first extraction (15.2 against 12.6 fF).
+  Their tracks had different lengths, and both pairs had ST at their ends, so ST had twice the
+  stubs. ST and SC now get neighbouring tracks of one length between the R and S tracks, which
+  are matched too, and the PMOS pair has SC at its ends. With the amplifier in its final place the
+  two nodes carry 21.7 and 20.0 fF; what remains is ST's stubs over the NMOS row beside the VSS
+  dummies.
+
 ## Row decoder and timing
 
 - **Two nets that differ only in case were one net.** Inside rowdec the latch outputs a1 to a4 were
