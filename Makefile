@@ -70,7 +70,7 @@ signoff: all
 
 # ---------------------------------------------------------------- layout
 
-# klayout.db and klayout.lay come with the kit's Python; any python3 with the klayout module will do
+# any Python with the klayout module: $(PYTHON_EXE) where it is set, else python3
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 GDS := $(BUILD)/gds
 
