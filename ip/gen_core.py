@@ -4,11 +4,13 @@ Run `python3 ip/gen_core.py > ip/sram32x8_core.sp` after a change here; the outp
 committed beside this script and is not to be edited by hand.
 """
 
-# estimated wire loads, fF (met1/met2 at about 0.2 fF/um over the array's spans)
+# estimated wire loads, fF (met1/met2 at about 0.2 fF/um over the array's spans). The drawn
+# slice brings its own extracted wiring, so its column's bitlines get none here, a wordline only
+# the 8 unselected columns' share and a data line only the run to the neighbour's mux.
 WIRE_FF = {
-    "wl": 8.0,       # 16 cells x 1.4 um of poly strap and met1
-    "bl": 10.0,      # 16 cells x 2.5 um of met2, each line of a pair
-    "dl": 20.0,      # a 2-column io: mux, write driver and sense amplifier
+    "wl": 11.0,      # 8 unselected cells at 1.4 fF, as extracted over one cell of the slice
+    "bl": 10.0,      # unselected column, each line of a pair (9.4 to 9.6 fF extracted in the slice)
+    "dl": 3.0,       # slice edge to the unselected column's mux
     "pchb": 60.0,    # across 16 columns
     "sae": 60.0,
     "rdwb": 40.0,
@@ -58,7 +60,7 @@ def main():
     out.append("* wire loads")
     for r in range(16):
         out.append(cap(f"wl{r}", f"wl{r}", "VSS", WIRE_FF["wl"]))
-    for c in range(16):
+    for c in range(1, 16, 2):
         out.append(cap(f"bl{c}", f"bl{c}", "VSS", WIRE_FF["bl"]))
         out.append(cap(f"blb{c}", f"blb{c}", "VSS", WIRE_FF["bl"]))
     for i in range(8):
