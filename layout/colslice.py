@@ -1,4 +1,5 @@
 """Column slice of sram32x8, drawn on klayout.db under sky130A logic rules."""
+import math
 import sys
 
 import klayout.db as db
@@ -83,7 +84,7 @@ DEVICES = {
 }
 
 # fingers of the wider devices, each finger a device of w / fingers
-FINGERS = {"xtl": 2, "xpt": 2, "xpc": 2, "xlr0": 2, "xlr1": 2, "xlr2": 2, "xqp": 2}
+FINGERS = {"xtl": 2, "xpt": 2, "xpc": 2, "xlr0": 2, "xlr1": 2, "xlr2": 2}
 
 # dummies at the ends of the amplifier's pairs, every terminal on the rail; LVS drops them
 DUMMIES = {
@@ -292,7 +293,7 @@ def strap(layout, width, well, lines):
 
 
 def strip_columns(row, sequence):
-    """Contacts sit at even places of a strip and gates at odd ones; None is a series node."""
+    """Contacts and gates of one diffusion strip on the slot grid; None is a series node."""
     devices = [device(name) for name in sequence[1::2]]
     if {dev[0] for dev in devices} != {row} or len({dev[1] for dev in devices}) != 1:
         raise ValueError(f"strip {sequence} mixes types or widths")
@@ -309,86 +310,110 @@ def strip_columns(row, sequence):
             if len({left[3], left[5]} & {right[3], right[5]}) != 1:
                 raise ValueError(f"{sequence[i - 1]} and {sequence[i + 1]} share no single node")
 
-    # (x, kind, net, length, stagger)
-    columns = [(0.145, "c", sequence[0], 0.17, 0)]
+    def slots(distance):
+        return math.ceil(distance / PITCH - 1e-6)
+
+    # (slot, kind, net, length, stagger)
+    columns = [(0, "c", sequence[0], 0.17, 0)]
     for i, item in enumerate(sequence[1:], 1):
-        x, _, _, size, stagger = columns[-1]
+        slot, _, _, size, stagger = columns[-1]
         if i % 2:
             _, _, l, _, gate, _ = device(item)
             if sequence[i - 1] is None:
-                columns.append((x + max(PITCH, (size + l) / 2 + 0.21), "g", gate, l, 1 - stagger))
+                columns.append((slot + slots((size + l) / 2 + 0.21), "g", gate, l, 1 - stagger))
             else:
-                columns.append((x + max(PITCH, 0.14 + l / 2), "g", gate, l, 0))
+                columns.append((slot + slots(0.14 + l / 2), "g", gate, l, 0))
         elif item is not None:
-            columns.append((x + max(PITCH, 0.14 + size / 2), "c", item, 0.17, 0))
-    return columns, devices[0][1], columns[-1][0] + 0.145
+            columns.append((slot + slots(0.14 + size / 2), "c", item, 0.17, 0))
+    return columns, devices[0][1]
 
 
-def tier(d, x0, y0, strips, spines=(), matched=(), gap=2.4):
-    """Periphery tier: VSS rail, NMOS row, PMOS row, VDDP rail, and a met2 track a net.
-
-    Each matched group of nets gets neighbouring tracks, the first and last of one length,
-    the second and second last likewise.
-    """
-    placed = []
-    x = x0 + 1.3
-    for row, sequence in strips:
-        columns, w, length = strip_columns(row, sequence)
-        placed.append((row, x, w, length, [(x + c[0],) + c[1:] for c in columns]))
-        x += length + 0.45
-    x1 = x + 0.85
-    wn = max(s[2] for s in placed if s[0] == "n")
-    wp = max(s[2] for s in placed if s[0] == "p")
-    rails = {"n": "VSS", "p": "VDDP"}
-    nets = sorted({c[2] for s in placed for c in s[4]} - set(rails.values()))
-
-    # rows apart far enough for every net's track
-    y_ntop = y0 + 0.71 + wn
-    while True:
-        y_pbot = y_ntop + gap
-        y_ntap = y_pbot + wp + 0.3
-        y_vddp = y_ntap + 0.17
-        low, high = y0 + 0.48 + 0.3, y_vddp - 0.24 - 0.3
-        if high - low >= (len(nets) - 1) * TRACK:
-            break
-        gap += TRACK
-
-    # tracks ordered by where their terminals sit, NMOS side low
-    def height(net):
-        ys = [y_ntop if s[0] == "n" else y_pbot for s in placed for c in s[4] if c[2] == net]
-        return sum(ys) / len(ys)
-    order = sorted(nets, key=height)
+def order_tracks(nets, height, below, matched):
+    """Groups of nets bottom up, every pair in below kept in order; a matched group is one."""
+    unit = {net: (net,) for net in nets}
     for group in matched:
-        for net in group[1:]:
-            order.remove(net)
-        start = order.index(group[0]) + 1
-        order[start:start] = group[1:]
-    tracks = {net: low + i * TRACK for i, net in enumerate(order)}
+        for net in group:
+            unit[net] = tuple(group)
+    units = set(unit.values())
+    after = {u: set() for u in units}
+    for a, b in below:
+        if unit[a] == unit[b]:
+            if unit[a].index(a) > unit[a].index(b):
+                raise ValueError(f"matched group {unit[a]} puts {a} over {b}")
+        else:
+            after[unit[a]].add(unit[b])
+    waiting = {u: sum(u in later for later in after.values()) for u in units}
+    order = []
+    while units:
+        ready = [u for u in units if waiting[u] == 0]
+        if not ready:
+            raise ValueError(f"track order has a cycle among {sorted(units)}")
+        first = min(ready, key=lambda u: (sum(map(height, u)) / len(u), u))
+        units.remove(first)
+        order.append(first)
+        for later in after[first]:
+            waiting[later] -= 1
+    return order
+
+
+def tier(d, y0, width, strips, spines, matched=()):
+    """Periphery tier across the slice: VSS rail, NMOS row, PMOS row, VDDP rail.
+
+    Both rows share one grid of slots, and an int in a row's list skips that many slots.
+    Where the rows share a slot, the NMOS column's met2 track must lie below the PMOS
+    column's, so the tracks are ordered to suit.
+    """
+    count = int((width - 0.99) / PITCH + 1e-6) + 1
+    origin = (width - (count - 1) * PITCH) / 2
+    cursor = {"n": 0, "p": 0}
+    placed = []
+    for row, sequence in strips:
+        if isinstance(sequence, int):
+            cursor[row] += sequence
+            continue
+        columns, w = strip_columns(row, sequence)
+        start = cursor[row]
+        placed.append((row, w, [(origin + (start + c[0]) * PITCH, start + c[0]) + c[1:]
+                                for c in columns]))
+        cursor[row] = start + columns[-1][0] + 2
+    for row, used in cursor.items():
+        if used - 1 > count:
+            raise ValueError(f"{row} row needs {used - 1} slots of {count}")
+    wn = max(s[1] for s in placed if s[0] == "n")
+    wp = max(s[1] for s in placed if s[0] == "p")
+    rails = {"n": "VSS", "p": "VDDP"}
+    nets = sorted({c[3] for s in placed for c in s[2]} - set(rails.values()))
+
+    for gap in [2.4 + TRACK * i for i in range(len(nets) + 1)]:
+        fit = arrange(y0, placed, nets, rails, wn, wp, gap, matched)
+        if fit:
+            break
+    else:
+        raise ValueError(f"no track order fits the tier at y = {y0:.2f}")
+    y_ntop, y_pbot, tracks, terminals = fit
+    y_ntap = y_pbot + wp + 0.3
+    y_vddp = y_ntap + 0.17
     reach = {net: [] for net in nets}
 
-    for row, xs, w, length, columns in placed:
+    for row, w, columns in placed:
         bottom = y_ntop - w if row == "n" else y_pbot
-        d.box(DIFF, xs, bottom, xs + length, bottom + w)
-        count = int((w - 0.29) / 0.36 + 1e-6) + 1
-        first = bottom + w / 2 - (count - 1) * 0.18
-        for x, kind, net, l, stagger in columns:
+        d.box(DIFF, columns[0][0] - 0.145, bottom, columns[-1][0] + 0.145, bottom + w)
+        for x, slot, kind, net, l, stagger in columns:
+            span = terminals[row, slot]
             if kind == "c":
-                ys = [first + i * 0.36 for i in range(count)]
+                ys = contact_rows(bottom, w)
                 for y in ys:
                     d.square(LICON, x, y, 0.17)
                     d.square(MCON, x, y, 0.17)
                 d.box(LI, x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)
-                span = (ys[0] - 0.145, ys[-1] + 0.145)
             else:
+                pad = (span[0] + span[1]) / 2
                 if row == "n":
-                    pad = y_ntop + 0.285 + 0.55 * stagger
                     d.box(POLY, x - l / 2, bottom - 0.13, x + l / 2, pad)
                 else:
-                    pad = y_pbot - 0.33 - 0.55 * stagger
                     d.box(POLY, x - l / 2, pad, x + l / 2, bottom + w + 0.13)
                 d.poly_contact(x, pad, max(l, 0.27) / 2)
                 d.mcon(x, pad)
-                span = (pad - 0.145, pad + 0.145)
             if net == rails[row]:
                 rail = (y0, y0 + 0.48) if row == "n" else (y_vddp - 0.24, y_vddp + 0.24)
                 d.box(MET1, x - 0.13, min(span[0], rail[0]), x + 0.13, max(span[1], rail[1]))
@@ -400,10 +425,11 @@ def tier(d, x0, y0, strips, spines=(), matched=(), gap=2.4):
                 d.via(x, y, "y", "x")
                 reach[net].append(x)
 
-    # tracks and the met3 spines that leave the tier
-    for net, x in spines:
-        d.via2(x, tracks[net], "x")
-        reach[net] += [x - 0.04, x + 0.04]
+    # tracks, and the via2 of each met3 spine that reaches them
+    for net in nets:
+        if net in spines:
+            d.via2(spines[net], tracks[net], "x")
+            reach[net] += [spines[net] - 0.04, spines[net] + 0.04]
     for group in matched:
         for a, b in zip(group, reversed(group)):
             reach[a] = reach[b] = reach[a] + reach[b]
@@ -413,81 +439,156 @@ def tier(d, x0, y0, strips, spines=(), matched=(), gap=2.4):
         d.box(MET2, spans[net][0], tracks[net] - 0.14, spans[net][1], tracks[net] + 0.14)
 
     # rails with their tap rows, wells and implants
-    d.box(MET1, x0, y0, x1, y0 + 0.48)
-    d.box(MET1, x0, y_vddp - 0.24, x1, y_vddp + 0.24)
-    taps = [x0 + 0.55 + 0.5 * i for i in range(int((x1 - x0 - 1.1) / 0.5) + 1)]
+    d.box(MET1, 0, y0, width, y0 + 0.48)
+    d.box(MET1, 0, y_vddp - 0.24, width, y_vddp + 0.24)
+    taps = [0.55 + 0.5 * i for i in range(int((width - 1.1) / 0.5) + 1)]
     for y in (y0 + 0.07, y_ntap):
         d.box(TAP, taps[0] - 0.25, y, taps[-1] + 0.25, y + 0.34)
         d.box(LI, taps[0] - 0.165, y + 0.085, taps[-1] + 0.165, y + 0.255)
         for x in taps:
             d.square(LICON, x, y + 0.17, 0.17)
             d.square(MCON, x, y + 0.17, 0.17)
-    d.box(PSDM, x0, y0 - 0.055, x1, y0 + 0.535)
-    d.box(NSDM, x0, y0 + 0.535, x1, y_ntop + 0.2)
-    d.box(PSDM, x0, y_pbot - 0.2, x1, y_ntap - 0.125)
-    d.box(NSDM, x0, y_ntap - 0.125, x1, y_ntap + 0.465)
-    d.box(NWELL, x0, y_pbot - 0.9, x1, y_ntap + 0.55)
-    d.box(NPC, x0, y_ntop + 0.1, x1, y_ntop + 1.02)
-    d.box(NPC, x0, y_pbot - 1.065, x1, y_pbot - 0.145)
-    return {"x1": x1, "top": y_ntap + 0.55, "vss": y0 + 0.24, "vddp": y_vddp, "tracks": tracks,
+    d.box(PSDM, 0, y0 - 0.055, width, y0 + 0.535)
+    d.box(NSDM, 0, y0 + 0.535, width, y_ntop + 0.2)
+    d.box(PSDM, 0, y_pbot - 0.2, width, y_ntap - 0.125)
+    d.box(NSDM, 0, y_ntap - 0.125, width, y_ntap + 0.465)
+    d.box(NWELL, 0, y_pbot - 0.9, width, y_ntap + 0.55)
+    d.box(NPC, 0, y_ntop + 0.1, width, y_ntop + 1.02)
+    d.box(NPC, 0, y_pbot - 1.065, width, y_pbot - 0.145)
+    return {"top": y_ntap + 0.55, "vss": y0 + 0.24, "vddp": y_vddp, "tracks": tracks,
             "spans": spans}
 
 
-# column periphery and write driver, left to right; the array sits over the first strips
-WRITE_TIER = [
+def contact_rows(bottom, w):
+    count = int((w - 0.29) / 0.36 + 1e-6) + 1
+    first = bottom + w / 2 - (count - 1) * 0.18
+    return [first + i * 0.36 for i in range(count)]
+
+
+def arrange(y0, placed, nets, rails, wn, wp, gap, matched):
+    """Rows and tracks for one gap between the rows, or None where the tracks do not fit."""
+    y_ntop = y0 + 0.71 + wn
+    y_pbot = y_ntop + gap
+    y_vddp = y_pbot + wp + 0.47
+    low, high = y0 + 0.78, y_vddp - 0.54
+
+    # each column's own metal: its contacts, or its gate pad
+    terminals, nets_at = {}, {}
+    for row, w, columns in placed:
+        bottom = y_ntop - w if row == "n" else y_pbot
+        for x, slot, kind, net, l, stagger in columns:
+            if kind == "c":
+                ys = contact_rows(bottom, w)
+                span = (ys[0] - 0.145, ys[-1] + 0.145)
+            elif row == "n":
+                span = (y_ntop + 0.14 + 0.55 * stagger, y_ntop + 0.43 + 0.55 * stagger)
+            else:
+                span = (y_pbot - 0.475 - 0.55 * stagger, y_pbot - 0.185 - 0.55 * stagger)
+            terminals[row, slot] = span
+            nets_at[row, slot] = net
+
+    # where the rows share a slot: floors, ceilings and an order for the tracks
+    floor = {net: low for net in nets}
+    ceiling = {net: high for net in nets}
+    below = set()
+    for (row, slot), lower in nets_at.items():
+        upper = nets_at.get(("p", slot)) if row == "n" else None
+        if upper is None or upper == lower:
+            continue
+        if upper != rails["p"]:
+            floor[upper] = max(floor[upper], terminals["n", slot][1] + 0.3)
+        if lower != rails["n"]:
+            ceiling[lower] = min(ceiling[lower], terminals["p", slot][0] - 0.3)
+        if upper != rails["p"] and lower != rails["n"]:
+            below.add((lower, upper))
+
+    def height(net):
+        ys = [sum(terminals[key]) / 2 for key, other in nets_at.items() if other == net]
+        return sum(ys) / len(ys)
+
+    tracks, y = {}, low - TRACK
+    for unit in order_tracks(nets, height, below, matched):
+        y += TRACK
+        while any(y + i * TRACK < floor[net] - 1e-6 for i, net in enumerate(unit)):
+            y += TRACK
+        for net in unit:
+            if y > min(ceiling[net], high) + 1e-6:
+                return None
+            tracks[net] = y
+            y += TRACK
+        y -= TRACK
+    return y_ntop, y_pbot, tracks, terminals
+
+
+# column: precharge, equalizer and mux half over the write pull-downs, the holder and DF
+COLUMN_TIER = [
     ("p", ["DL", "xmp0", "BL", "xpc0", "VDDP", "xpc1", "BLB", "xmp1", "DLB"]),
     ("p", ["BL", "xeq", "BLB"]),
-    ("n", ["DL", "xmn0", "BL"]),
-    ("n", ["BLB", "xmn1", "DLB"]),
     ("p", ["DL", "xh0", "VDDP", "xh1", "DLB"]),
+    ("p", ["VDDP", "xep", "DF"]),
+    ("n", ["DL", "xmn0", "BL"]),
+    ("n", 3),
+    ("n", ["BLB", "xmn1", "DLB"]),
     ("n", ["DLB", "xw1a", None, "xw1b", "VSS", "xw0b", None, "xw0a", "DL"]),
-    ("p", ["D2", "xdp8", "VDDP", "xdp7", "D1"]),
-    ("n", ["LCLKB", "xcn", "VSS", "xdn7", "D1"]),
-    ("p", ["LCLKB", "xcp", "VDDP", "xip0", None, "xip1", "X"]),
-    ("n", ["D2", "xdn8", "VSS", "xin0", None, "xin1", "X"]),
-    ("p", ["X", "xfp1", None, "xfp0", "VDDP"]),
-    ("n", ["X", "xfn1", None, "xfn0", "VSS", "xdn", "DT"]),
-    ("p", ["DT", "xdp", "VDDP", "xep", "DF"]),
-    ("n", ["DF", "xen", "VSS"]),
+    ("n", 3),
+    ("n", ["VSS", "xen", "DF"]),
 ]
 
-# sense amplifier: both pairs in common centroid between dummies, the NMOS pair with ST at
-# its ends and the PMOS pair with SC, so that ST and SC carry the same diffusion and stubs
+# write data latch, each NMOS stack under its PMOS stack
+WRITE_TIER = [
+    ("p", ["D1", "xdp7", "VDDP", "xdp8", "D2"]),
+    ("p", ["LCLKB", "xcp", "VDDP", "xip0", None, "xip1", "X"]),
+    ("p", 2),
+    ("p", ["VDDP", "xdp", "DT"]),
+    ("p", ["X", "xfp1", None, "xfp0", "VDDP"]),
+    ("n", ["D1", "xdn7", "VSS", "xdn8", "D2"]),
+    ("n", ["LCLKB", "xcn", "VSS", "xin0", None, "xin1", "X", "xfn1", None, "xfn0", "VSS", "xdn",
+           "DT"]),
+]
+
+# isolation and reset of ST and SC, in mirror image, with the S and R inverters
 SENSE_TIER = [
-    ("n", ["R", "xrn", "VSS"]),
-    ("p", ["R", "xrp", "VDDP"]),
     ("p", ["DL", "xit", "ST"]),
+    ("p", ["ST", "xrt0", None, "xrt1", "VDDP", "xrc1", None, "xrc0", "SC"]),
+    ("p", ["SC", "xic", "DLB"]),
+    ("p", ["R", "xrp", "VDDP", "xsp", "S"]),
+    ("n", ["RB", "xrbn", "VSS"]),
+    ("n", 12),
+    ("n", ["R", "xrn", "VSS", "xsn", "S"]),
+]
+
+# the latch: both pairs in common centroid between dummies, the NMOS pair with ST at its ends
+# and the PMOS pair with SC, so that ST and SC carry the same diffusion and stubs
+PAIR_TIER = [
     ("n", ["VSS", "dummy_n", "VSS"]),
     ("n", ["ST", "xnt0", "TAIL", "xnc0", "SC", "xnc1", "TAIL", "xnt1", "ST"]),
     ("n", ["VSS", "dummy_n", "VSS"]),
+    ("n", ["TAIL", "xtl", "VSS", "xtl", "TAIL"]),
+    ("p", 2),
     ("p", ["VDDP", "dummy_p", "VDDP"]),
     ("p", ["SC", "xpc", "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC"]),
     ("p", ["VDDP", "dummy_p", "VDDP"]),
-    ("n", ["TAIL", "xtl", "VSS", "xtl", "TAIL"]),
-    ("p", ["ST", "xrt0", None, "xrt1", "VDDP", "xrc1", None, "xrc0", "SC"]),
-    ("p", ["SC", "xic", "DLB"]),
-    ("p", ["VDDP", "xsp", "S"]),
-    ("n", ["VSS", "xsn", "S"]),
+    ("p", ["LEB", "xlep", "VDDP", "xrbp", "RB"]),
 ]
 
 # output latch, its keeper and the QI driver
 LATCH_TIER = [
-    ("n", ["RB", "xrbn", "VSS"]),
-    ("p", ["LEB", "xlep", "VDDP", "xrbp", "RB"]),
+    ("n", ["VSS", "xls0", None, "xls1", None, "xls2", "LB"]),
     ("n", ["LEB", "xlen", "VSS", "xclr", "L"]),
+    ("n", 2),
+    ("n", ["LB", "xkn0", "VSS", "xkn1", "L"]),
+    ("n", ["QI", "xqn", "VSS"]),
     ("p", ["VDDP", "xlr0", "LR0", "xlr1", "LR1", "xlr2", "LB", "xlr2", "LR1", "xlr1", "LR0",
            "xlr0", "VDDP"]),
-    ("n", ["LB", "xls2", None, "xls1", None, "xls0", "VSS"]),
-    ("n", ["LB", "xkn0", "VSS", "xkn1", "L"]),
     ("p", ["LB", "xkp0", "VDDP", "xkp1", "L"]),
-    ("n", ["QI", "xqn", "VSS"]),
-    ("p", ["QI", "xqp", "VDDP", "xqp", "QI"]),
+    ("p", ["QI", "xqp", "VDDP"]),
 ]
 
 
 def check_drawn(tiers):
     """Every periphery device of the table drawn as often as it has fingers."""
-    drawn = [name for strips in tiers for _, sequence in strips for name in sequence[1::2]]
+    drawn = [name for strips in tiers for _, sequence in strips
+             if not isinstance(sequence, int) for name in sequence[1::2]]
     for name in DEVICES:
         if name in ("xpg", "xpd", "xpu"):
             continue
@@ -501,72 +602,78 @@ PORTS = ["BL", "BLB", "DL", "DLB"] + [f"WL{i}" for i in range(16)] + [
 
 
 def main(path):
-    check_drawn([WRITE_TIER, SENSE_TIER, LATCH_TIER])
+    tiers = [LATCH_TIER, PAIR_TIER, SENSE_TIER, WRITE_TIER, COLUMN_TIER]
+    check_drawn(tiers)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("colslice")
     d = Drawing(layout, top)
-    cell, width, height, well, lines = bitcell(layout)
-    ends = strap(layout, width, well, lines)
+    cell, pitch, height, well, lines = bitcell(layout)
+    ends = strap(layout, pitch, well, lines)
+    width = 2 * pitch
 
-    # write tier at the bottom, the array over its left end, the amplifier beside the array
-    ax = 1.3
-    sx = ax + width + 2.5
-    spine = {"BL": ax + lines["BL"], "BLB": ax + lines["BLB"],
-             "DL": sx + 2.0, "DLB": sx + 2.8, "PCHB": sx + 3.6, "R": sx + 4.4, "S": sx + 5.2}
-    write = tier(d, 0, 0, WRITE_TIER,
-                 [(net, spine[net]) for net in ("DL", "DLB", "PCHB", "BL", "BLB")],
-                 [("BL", "BLB"), ("DL", "DLB")])
-    sense = tier(d, sx, write["top"] + 0.5, SENSE_TIER,
-                 [(net, spine[net]) for net in ("DL", "DLB", "PCHB", "R", "S")],
-                 [("R", "ST", "SC", "S"), ("DL", "DLB")])
-    latch = tier(d, sx, sense["top"] + 0.5, LATCH_TIER, [(net, spine[net]) for net in ("R", "S")])
-    for net, lower, upper in (("DL", write, sense), ("DLB", write, sense), ("PCHB", write, sense),
-                              ("R", sense, latch), ("S", sense, latch)):
-        d.box(MET3, spine[net] - 0.17, lower["tracks"][net], spine[net] + 0.17, upper["tracks"][net])
+    # met3 spines: nets that leave their tier, and the supplies through every tier
+    spine = {"BL": lines["BL"], "BLB": lines["BLB"], "VSS": lines["VDD"], "VDDP": 10.8,
+             "DL": 1.6, "LE": 2.3, "ST": 3.75, "SC": 4.45, "DLB": 5.9, "SAE": 6.6,
+             "LEB": 7.3, "PCHB": 7.3, "R": 8.0, "S": 8.7, "RB": 9.4, "DT": 10.1}
+    signals = {net: x for net, x in spine.items() if net not in ("VSS", "VDDP")}
 
-    # array: 16 cells, odd rows mirrored so that edge contacts are shared
-    ay = write["top"] + 3.2
+    # tiers bottom up, the column's own under the array
+    placed, y = [], 0
+    for strips, matched in ((LATCH_TIER, ()), (PAIR_TIER, [("ST", "SC")]),
+                            (SENSE_TIER, [("R", "SC", "ST", "S")]),
+                            (WRITE_TIER, ()), (COLUMN_TIER, [("BL", "BLB"), ("DL", "DLB")])):
+        placed.append(tier(d, y, width, strips, signals, matched))
+        y = placed[-1]["top"] + 0.5
+    for net, x in signals.items():
+        ys = [block["tracks"][net] for block in placed if net in block["tracks"]]
+        if len(ys) < (1 if net in ("BL", "BLB") else 2):
+            raise ValueError(f"spine {net} reaches {len(ys)} tiers")
+        d.box(MET3, x - 0.17, min(ys), x + 0.17, max(ys))
+    for net in {net for block in placed for net in block["tracks"]} - set(signals):
+        if sum(net in block["tracks"] for block in placed) > 1:
+            raise ValueError(f"{net} is in more than one tier and has no spine")
+
+    # array over the left half: 16 cells, odd rows mirrored so that edge contacts are shared
+    column = placed[-1]
+    ay = column["top"] + 3.2
     for k in range(16):
         if k % 2:
-            trans = db.DTrans(db.DTrans.M0, db.DVector(ax, ay + (k + 1) * height))
+            trans = db.DTrans(db.DTrans.M0, db.DVector(0, ay + (k + 1) * height))
         else:
-            trans = db.DTrans(db.DVector(ax, ay + k * height))
+            trans = db.DTrans(db.DVector(0, ay + k * height))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
         wl = ay + k * height + (height - 0.395 if k % 2 else 0.395)
-        d.label(MET1, ax + width / 2, wl, f"WL{k}")
+        d.label(MET1, pitch / 2, wl, f"WL{k}")
     top_edge = ay + 16 * height
-    top.insert(db.DCellInstArray(ends.cell_index(), db.DTrans(db.DVector(ax, ay))))
-    top.insert(db.DCellInstArray(ends.cell_index(), db.DTrans(db.DTrans.M0, db.DVector(ax, top_edge))))
+    for trans in (db.DTrans(db.DVector(0, ay)), db.DTrans(db.DTrans.M0, db.DVector(0, top_edge))):
+        top.insert(db.DCellInstArray(ends.cell_index(), trans))
 
-    # bitlines down to the write tier
+    # bitlines down to the column's tier
     for net in ("BL", "BLB"):
         d.box(MET2, spine[net] - 0.13, ay - 2.785, spine[net] + 0.13, ay)
         d.via2(spine[net], ay - 2.6)
-        d.box(MET3, spine[net] - 0.17, write["tracks"][net], spine[net] + 0.17, ay - 2.6)
+        d.box(MET3, spine[net] - 0.17, column["tracks"][net], spine[net] + 0.17, ay - 2.6)
         d.label(MET2, spine[net], top_edge - 0.8, net, 0.26, 0.3)
 
-    # power spines: VSS from the write tier to both tap rows of the array, and VSS and VDDP
-    # through the tiers
-    for x, ys in ((0.3, [write["vss"], ay - 2.15, top_edge + 2.15]),
-                  (sx + 0.3, [write["vss"], sense["vss"], latch["vss"]]),
-                  (sx + 0.95, [write["vddp"], sense["vddp"], latch["vddp"]])):
+    # supplies: VSS from every tier to both tap rows of the array, VDDP through the tiers
+    for net, ys in (("VSS", [block["vss"] for block in placed] + [ay - 2.15, top_edge + 2.15]),
+                    ("VDDP", [block["vddp"] for block in placed])):
         for y in ys:
-            d.via(x, y)
-            d.via2(x, y)
-        d.box(MET3, x - 0.17, min(ys), x + 0.17, max(ys))
-    for y in (ay - 2.15, top_edge + 2.15):
-        d.box(MET1, 0.1, y - 0.15, ax + 0.1, y + 0.15)
+            d.via(spine[net], y)
+            d.via2(spine[net], y)
+        d.box(MET3, spine[net] - 0.17, min(ys), spine[net] + 0.17, max(ys))
 
     # port labels
-    d.label(MET2, ax + lines["VDD"], top_edge - 0.8, "VDD", 0.26, 0.3)
-    d.label(MET2, ax + lines["VSSA"], top_edge - 0.8, "VSSA", 0.26, 0.3)
-    d.label(MET1, write["x1"] - 1.0, write["vddp"], "VDDP")
-    d.label(MET1, write["x1"] - 1.0, write["vss"], "VSS")
-    for block, nets in ((write, ("DL", "DLB", "PCHB", "SEL", "SELB", "D", "WEN", "LCLK")),
-                        (sense, ("SAE", "RDWB")), (latch, ("LE", "QCLR", "QI"))):
-        for net in nets:
-            d.label(MET2, sum(block["spans"][net]) / 2, block["tracks"][net], net)
+    d.label(MET2, lines["VDD"], top_edge - 0.8, "VDD", 0.26, 0.3)
+    d.label(MET2, lines["VSSA"], top_edge - 0.8, "VSSA", 0.26, 0.3)
+    d.label(MET1, width / 2, column["vddp"], "VDDP")
+    d.label(MET1, width / 2, column["vss"], "VSS")
+    for net in set(PORTS) - {"BL", "BLB", "VDD", "VSSA", "VDDP", "VSS"} - set(d.labels):
+        if net.startswith("WL"):
+            continue
+        block = next(block for block in placed if net in block["tracks"])
+        d.label(MET2, sum(block["spans"][net]) / 2, block["tracks"][net], net)
     if sorted(d.labels) != sorted(PORTS):
         raise ValueError(f"labels {sorted(d.labels)} are not the ports {sorted(PORTS)}")
 
