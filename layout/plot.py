@@ -32,4 +32,8 @@ for (layer, datatype), colour in SHOWN:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 520, 600, 0, 0, 0, db.DBox(), False)
+
+# 1000 pixels tall, as wide as the slice's aspect needs
+box = view.active_cellview().cell.dbbox()
+width = max(120, round(1000 * box.width() / box.height()) + 40)
+view.save_image_with_options(png, width, 1000, 0, 0, 0, db.DBox(), False)

@@ -56,6 +56,50 @@ netlist that `signoff extract signoff/colslice.toml colslice` writes (wiring onl
   two nodes carry 21.7 and 20.0 fF; what remains is ST's stubs over the NMOS row beside the VSS
   dummies.
 
+### Periphery at the array's pitch
+
+In the macro each slice sits beside an unselected column of the same cells, so it must tile at
+two cell pitches. The first slice put the amplifier and the output latch beside the array, which
+made it 42.9 um wide and would have stretched every wordline about four times beyond its cells.
+The periphery now stands in five tiers under the column, each across the full 11.8 um: the
+column's own devices with the write pull-downs, the write data latch, the amplifier's isolation
+and reset with the S and R inverters, the two pairs with the tail, and the output latch. The 16
+cells take the left half. Wide devices are folded into fingers as before, except the QI driver's
+4 um PMOS, which is drawn whole so that the output latch's PMOS row fits its 25 slots. The NMOS
+and PMOS rows of a tier share one grid of 0.45 um slots, so that each NMOS stack can sit under
+the PMOS stack of the same gate. The figures below are from the extracted layout, wiring capacitance only,
+with `signoff run signoff/colslice.toml --only drc,lvs,pex -j 2` (clean in both DRC decks, 161
+devices matched) and `signoff extract signoff/colslice.toml colslice`.
+
+| | beside the array | stacked under it |
+|---|---|---|
+| width x height (um) | 42.9 x 41.3 | 11.8 x 79.4 |
+| area (um2) | 1772 | 937 |
+| BL, BLB (fF) | 9.60, 9.37 | 9.03, 8.96 |
+| DL, DLB (fF) | 14.08, 14.96 | 7.32, 7.31 |
+| ST, SC (fF) | 21.65, 20.00 | 12.92, 12.57 |
+| WL0 (fF) | 1.40 | 1.41 |
+
+The unselected column's own precharge and mux half stay in its schematic. The column tier fills
+the whole width, so in the macro they still need a place under their own cells.
+
+- **The track order had a cycle in the pair tier.** With the NMOS and PMOS pairs on the same
+  slots, an ST contact sat under an SC contact and an SC gate under an ST gate, so neither net's
+  track could go first. The PMOS pair now starts two slots to the right of the NMOS pair, which
+  leaves only the order ST below SC.
+- **The write latch's first strip order had a cycle.** Strips placed one after another put
+  LCLKB under LCLK at one slot and LCLK under LCLKB at another, with D1, D2 and DT in a loop as
+  well. Each inverter's NMOS stack now sits slot for slot under its PMOS stack, and the feedback
+  inverter's PMOS stack stands past the end of the NMOS row, so only the input inverter's clock
+  gates share a slot, LCLKB under LCLK.
+- **DL carried 0.95 fF more than DLB** (7.87 against 6.92 fF). The PCHB spine ran beside DL's the
+  whole way from the amplifier to the column and coupled 1.6 fF into it. PCHB now shares a
+  column with LEB, whose spine lies lower, and DL and DLB differ by 0.01 fF.
+- **ST carried 0.6 fF more than SC** with ST below SC in both tiers (12.96 against 12.36 fF).
+  The pair tier can only put ST below SC, so the amplifier tier now puts SC below ST. What
+  remains, 0.35 fF, is ST's end contacts beside the NMOS dummies, partly offset by SC's beside
+  the PMOS dummies.
+
 ## Row decoder and timing
 
 - **Two nets that differ only in case were one net.** Inside rowdec the latch outputs a1 to a4 were
