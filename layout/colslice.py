@@ -612,23 +612,31 @@ def main(path):
     ends = strap(layout, pitch, well, lines)
     width = 2 * pitch
 
-    # met3 spines: nets that leave their tier, and the supplies through every tier
+    # met3 spines: nets that leave their tier, and the supplies through every tier. PCHB and
+    # LEB share a column: LEB's spine ends in the pair tier, below the amplifier tier where
+    # PCHB's begins.
     spine = {"BL": lines["BL"], "BLB": lines["BLB"], "VSS": lines["VDD"], "VDDP": 10.8,
              "DL": 1.6, "LE": 2.3, "ST": 3.75, "SC": 4.45, "DLB": 5.9, "SAE": 6.6,
              "LEB": 7.3, "PCHB": 7.3, "R": 8.0, "S": 8.7, "RB": 9.4, "DT": 10.1}
     signals = {net: x for net, x in spine.items() if net not in ("VSS", "VDDP")}
 
-    # tiers bottom up, the column's own under the array
+    # tiers bottom up, the column's own under the array. The pair tier can only put ST's track
+    # under SC's, so the amplifier tier puts SC under ST and the two nets' stubs even out.
     placed, y = [], 0
     for strips, matched in ((LATCH_TIER, ()), (PAIR_TIER, [("ST", "SC")]),
                             (SENSE_TIER, [("R", "SC", "ST", "S")]),
                             (WRITE_TIER, ()), (COLUMN_TIER, [("BL", "BLB"), ("DL", "DLB")])):
         placed.append(tier(d, y, width, strips, signals, matched))
         y = placed[-1]["top"] + 0.5
+    drawn = {}
     for net, x in signals.items():
         ys = [block["tracks"][net] for block in placed if net in block["tracks"]]
         if len(ys) < (1 if net in ("BL", "BLB") else 2):
             raise ValueError(f"spine {net} reaches {len(ys)} tiers")
+        for other, (low, high) in drawn.get(x, {}).items():
+            if min(ys) < high + 0.3 and max(ys) > low - 0.3:
+                raise ValueError(f"spines {net} and {other} overlap at x = {x}")
+        drawn.setdefault(x, {})[net] = (min(ys), max(ys))
         d.box(MET3, x - 0.17, min(ys), x + 0.17, max(ys))
     for net in {net for block in placed for net in block["tracks"]} - set(signals):
         if sum(net in block["tracks"] for block in placed) > 1:
@@ -669,7 +677,7 @@ def main(path):
     d.label(MET2, lines["VSSA"], top_edge - 0.8, "VSSA", 0.26, 0.3)
     d.label(MET1, width / 2, column["vddp"], "VDDP")
     d.label(MET1, width / 2, column["vss"], "VSS")
-    for net in set(PORTS) - {"BL", "BLB", "VDD", "VSSA", "VDDP", "VSS"} - set(d.labels):
+    for net in sorted(set(PORTS) - {"BL", "BLB", "VDD", "VSSA", "VDDP", "VSS"} - set(d.labels)):
         if net.startswith("WL"):
             continue
         block = next(block for block in placed if net in block["tracks"])
