@@ -99,6 +99,12 @@ the whole width, so in the macro they still need a place under their own cells.
   The pair tier can only put ST below SC, so the amplifier tier now puts SC below ST. What
   remains, 0.35 fF, is ST's end contacts beside the NMOS dummies, partly offset by SC's beside
   the PMOS dummies.
+- **The slice beside the array read no Q0 at ss, -40 C** on its extracted netlist (`signoff sim
+  signoff/sram32.toml access --corner ss --at temp=-40`: Q0 did not switch after the read at
+  120.18 ns). The stacked slice, in the same bench at ss (`signoff sim signoff/sram32.toml access
+  --corner ss`), reads in 2.57 ns at -40 C and 2.41 ns at 85 C, against 4 ns. The cause in the
+  old slice was not traced further; it carried twice the data-line wiring and 1.65 fF more on ST
+  than on SC.
 
 ## Row decoder and timing
 
