@@ -162,3 +162,175 @@ def test_collapsed_start_is_checked():
     w["v(x.vssa)"] = np.full_like(t, 0.05)                 # array ground already pulled down
     with pytest.raises(sc.CheckError, match="collapsed"):
         sc.check_collapsed(w, collapsed, VDD)
+
+
+# margins of the patterns bench
+M = np.linspace(0, 60, 60001)
+
+
+def margin_waves():
+    """Two read cycles, CLK at 10 and 30 ns, with quiet sense nodes, data lines and rails."""
+    w = {"time": M, "v(vdd)": np.full_like(M, VDD), "v(xcore.vddp)": np.full_like(M, VDD),
+         "v(xcore.vssa)": np.zeros_like(M)}
+    w["v(clk)"] = (ramp(M, 10.0, 0.1, 0, VDD) - ramp(M, 15.0, 0.1, 0, VDD)
+                   + ramp(M, 30.0, 0.1, 0, VDD) - ramp(M, 35.0, 0.1, 0, VDD))
+    w["v(xcore.sae)"] = (ramp(M, 11.0, 0.2, 0, VDD) - ramp(M, 13.0, 0.2, 0, VDD)
+                         + ramp(M, 31.0, 0.2, 0, VDD) - ramp(M, 33.0, 0.2, 0, VDD))
+    w["v(xcore.pchb)"] = (ramp(M, 10.2, 0.2, 0, VDD) - ramp(M, 15.0, 0.2, 0, VDD)
+                          + ramp(M, 30.2, 0.2, 0, VDD) - ramp(M, 35.0, 0.2, 0, VDD))
+    for row in range(16):
+        w[f"v(xcore.wl{row})"] = np.zeros_like(M)
+    for bit in range(8):
+        for node in ("st", "sc"):
+            w[f"v(xcore.xslice{bit}.xsa.{node})"] = np.full_like(M, VDD)
+        w[f"v(xcore.dl{bit})"] = np.full_like(M, VDD)
+        w[f"v(xcore.dlb{bit})"] = np.full_like(M, VDD)
+    return w
+
+
+def set_split(w, bit, t0, st, sc, dl, dlb):
+    """Sense nodes and data lines held at these levels through the read at t0."""
+    keep = (M >= t0) & (M < t0 + 4.0)
+    w[f"v(xcore.xslice{bit}.xsa.st)"][keep] = st
+    w[f"v(xcore.xslice{bit}.xsa.sc)"][keep] = sc
+    w[f"v(xcore.dl{bit})"][keep] = dl
+    w[f"v(xcore.dlb{bit})"][keep] = dlb
+
+
+READS = [{"t_clk": 10.0, "addr": 3, "expect": 0x01, "group": "cb"},
+         {"t_clk": 30.0, "addr": 4, "expect": 0x00, "group": "cb"}]
+
+
+def test_split_known_answer_and_sign_rule():
+    w = margin_waves()
+    set_split(w, 0, 10.0, 1.70, 1.60, 1.65, 1.45)      # a 1: ST high, +100 mV
+    set_split(w, 5, 10.0, 1.50, 1.57, 1.40, 1.60)      # a 0: SC high, +70 mV
+    set_split(w, 2, 30.0, 1.50, 1.55, 1.50, 1.58)      # a 0: +50 mV, the least
+    for bit in (1, 2, 3, 4, 6, 7):
+        set_split(w, bit, 10.0, 1.50, 1.65, 1.4, 1.6)   # 0s with 150 mV
+    for bit in (0, 1, 3, 4, 5, 6, 7):
+        set_split(w, bit, 30.0, 1.50, 1.65, 1.4, 1.6)
+    split, line = sc.split_at_sense(w, READS, VDD, 10.0)
+    assert split == pytest.approx(50.0, abs=0.01)
+    assert line == pytest.approx(80.0, abs=0.01)
+
+
+def test_split_is_negative_for_a_wrong_side():
+    w = margin_waves()
+    for t0 in (10.0, 30.0):
+        for bit in range(8):
+            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    set_split(w, 0, 10.0, 1.60, 1.70, 1.45, 1.65)      # a 1 read with SC above ST
+    split, line = sc.split_at_sense(w, READS, VDD, 10.0)
+    assert split == pytest.approx(-100.0, abs=0.01)
+    assert line == pytest.approx(-200.0, abs=0.01)
+
+
+def test_split_picks_the_least_read_in_either_order():
+    w = margin_waves()
+    for t0 in (10.0, 30.0):
+        for bit in range(8):
+            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    set_split(w, 0, 10.0, 1.68, 1.60, 1.65, 1.45)      # 80 mV in the first read
+    set_split(w, 6, 30.0, 1.50, 1.53, 1.50, 1.60)      # 30 mV in the second
+    assert sc.split_at_sense(w, READS, VDD, 10.0)[0] == pytest.approx(30.0, abs=0.01)
+    assert sc.split_at_sense(w, READS[::-1], VDD, 10.0)[0] == pytest.approx(30.0, abs=0.01)
+
+
+def test_split_times_the_rise_of_sae_not_its_fall():
+    w = margin_waves()
+    for t0 in (10.0, 30.0):
+        for bit in range(8):
+            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    set_split(w, 0, 10.0, 1.65, 1.5, 1.6, 1.4)
+    # bit 3 reads a 0: 20 mV at SAE's 50% rise (11.1 ns), 300 mV once the latch resolves
+    w["v(xcore.xslice3.xsa.sc)"] = np.select([M < 10.9, M < 11.3], [1.65, 1.52], 1.80)
+    assert sc.split_at_sense(w, READS[:1], VDD, 10.0)[0] == pytest.approx(20.0, abs=0.01)
+    w["v(xcore.sae)"] = np.zeros_like(M)
+    with pytest.raises(sc.CheckError, match="SAE"):
+        sc.split_at_sense(w, READS[:1], VDD, 10.0)
+
+
+def test_race_known_answer():
+    w = margin_waves()
+    w["v(xcore.wl3)"] = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)
+    before, after = sc.race_margins(w, VDD)
+    assert before == pytest.approx((10.52 - 10.38) * 1e3, abs=2)
+    assert after == pytest.approx((15.02 - 14.68) * 1e3, abs=2)
+
+
+def test_race_picks_the_least_row_in_either_order():
+    w = margin_waves()
+    wide = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)       # 140 and 340 ps
+    tight = ramp(M, 30.43, 0.2, 0, VDD) - ramp(M, 34.7, 0.2, 0, VDD)    # 70 and 140 ps
+    w["v(xcore.wl2)"], w["v(xcore.wl9)"] = wide, tight
+    first = sc.race_margins(w, VDD)
+    w["v(xcore.wl2)"], w["v(xcore.wl9)"] = tight, wide
+    second = sc.race_margins(w, VDD)
+    for before, after in (first, second):
+        assert before == pytest.approx(70.0, abs=2)
+        assert after == pytest.approx(140.0, abs=2)
+
+
+def test_race_is_negative_when_the_edges_cross():
+    w = margin_waves()
+    w["v(xcore.wl0)"] = ramp(M, 10.3, 0.2, 0, VDD) - ramp(M, 15.0, 0.2, 0, VDD)
+    before, after = sc.race_margins(w, VDD)
+    assert before == pytest.approx((10.32 - 10.38) * 1e3, abs=2)
+    assert after == pytest.approx((15.02 - 15.18) * 1e3, abs=2)
+
+
+def test_race_refuses_an_inverted_precharge_and_no_wordline():
+    w = margin_waves()
+    with pytest.raises(sc.CheckError, match="no wordline"):
+        sc.race_margins(w, VDD)
+    w["v(xcore.wl5)"] = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)
+    w["v(xcore.pchb)"] = VDD - w["v(xcore.pchb)"]
+    with pytest.raises(sc.CheckError):
+        sc.race_margins(w, VDD)
+
+
+def test_rails_known_answer_and_only_in_reads():
+    w = margin_waves()
+    w["v(xcore.vssa)"] = (0.015 * np.exp(-((M - 11.0) / 0.2) ** 2)
+                          + 0.040 * np.exp(-((M - 22.0) / 0.2) ** 2))    # outside every read
+    w["v(xcore.vddp)"] = VDD - 0.025 * np.exp(-((M - 16.0) / 0.3) ** 2)
+    w["v(vdd)"] = np.full_like(M, VDD) - 0.005 * np.exp(-((M - 16.0) / 0.3) ** 2)
+    rise, sag = sc.rail_bounce(w, READS, VDD, 10.0)
+    assert rise == pytest.approx(15.0, abs=0.05)
+    assert sag == pytest.approx(20.0, abs=0.05)
+
+
+def test_rails_pick_the_worst_read_in_either_order():
+    w = margin_waves()
+    w["v(xcore.vssa)"] = (0.012 * np.exp(-((M - 11.0) / 0.2) ** 2)
+                          + 0.018 * np.exp(-((M - 31.0) / 0.2) ** 2))
+    w["v(xcore.vddp)"] = VDD - (0.028 * np.exp(-((M - 16.0) / 0.3) ** 2)
+                                + 0.009 * np.exp(-((M - 36.0) / 0.3) ** 2))
+    for reads in (READS, READS[::-1]):
+        rise, sag = sc.rail_bounce(w, reads, VDD, 10.0)
+        assert rise == pytest.approx(18.0, abs=0.05)
+        assert sag == pytest.approx(28.0, abs=0.05)
+
+
+def test_margins_fail_on_a_missing_vector():
+    expect = {"period_ns": 10.0, "reads": READS}
+    w = margin_waves()
+    for t0 in (10.0, 30.0):
+        for bit in range(8):
+            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    w["v(xcore.wl1)"] = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)
+    assert set(sc.margins(expect, w, VDD)) == {"split_mv", "dl_split_mv", "pchb_to_wl_ps",
+                                               "wl_to_pchb_ps", "vssa_rise_mv",
+                                               "vddp_droop_mv"}
+    for name in ("v(xcore.vssa)", "v(xcore.xslice7.xsa.sc)", "v(xcore.wl12)", "v(xcore.dlb4)"):
+        partial = dict(w)
+        del partial[name]
+        with pytest.raises(sc.CheckError, match="no vector"):
+            sc.margins(expect, partial, VDD)
+
+
+def test_margins_need_a_read():
+    held = [{"t_clk": 10.0, "addr": None, "expect": 0, "group": "extra"}]
+    with pytest.raises(sc.CheckError, match="no read"):
+        sc.margins({"period_ns": 10.0, "reads": held}, margin_waves(), VDD)

@@ -1,11 +1,4 @@
-"""Figures of the sram32x8 transistor benches, from the waveforms a deck writes.
-
-Run as a signoff post script: `python3 tools/sramcheck.py BENCH`. It reads the deck's
-waves.txt (ngspice wrdata, one time column, vector names on the first line) from
-$SIGNOFF_DIR, the expectations that tools/stimulus.py wrote to build/stim/BENCH.json and the
-supply from $SIGNOFF_VDD, and prints `name = number` lines. Anything missing, garbled or
-undecidable stops it with a message and a non-zero exit, and no figure.
-"""
+"""Figures of the sram32x8 transistor benches, from the waveforms a deck writes."""
 import json
 import os
 import sys
@@ -15,6 +8,14 @@ import numpy as np
 
 HIGH = 0.8      # share of the supply read as a 1
 LOW = 0.2       # and as a 0
+
+# margin thresholds, as shares of the supply
+SAE_DECIDE = 0.5        # the amplifier decides at SAE's 50% rise
+WL_OPEN = 0.1           # a wordline counts as open from its 10% rise to its 10% fall
+PCHB_OFF = 0.9          # precharge counts as off from PCHB's 90% rise to its 90% fall
+
+# benches that save the sense nodes, timing nets and rails for the margins
+MARGIN_BENCHES = {"patterns"}
 
 
 class CheckError(Exception):
@@ -210,6 +211,100 @@ def check_collapsed(waves, collapsed, vdd):
             raise CheckError(f"{name} is {value:.3f} V at the PD release: not a collapsed start")
 
 
+# margins of the patterns bench
+def sense_node(bit, node):
+    return f"v(xcore.xslice{bit}.xsa.{node})"
+
+
+def pulses(waves, name, level):
+    """(rise, fall) times of each interval in which the vector is above level."""
+    time = waves["time"]
+    v = vector(waves, name)
+    if v[0] > level or v[-1] > level:
+        raise CheckError(f"{name} is above {level:.3f} V at an end of the simulation")
+    above = v > level
+    starts = np.flatnonzero(~above[:-1] & above[1:])
+    ends = np.flatnonzero(above[:-1] & ~above[1:])
+
+    def cross(i):
+        return time[i] + (level - v[i]) * (time[i + 1] - time[i]) / (v[i + 1] - v[i])
+
+    return [(float(cross(a)), float(cross(b))) for a, b in zip(starts, ends)]
+
+
+def real_reads(expect):
+    reads = [read for read in expect["reads"] if read.get("addr") is not None]
+    if not reads:
+        raise CheckError("the bench has no read")
+    return reads
+
+
+def split_at_sense(waves, reads, vdd, period):
+    """Least ST - SC at SAE's rise over every read and bit, positive toward the expected
+    bit (a 1 leaves DL and ST high), and DL - DLB at that same read and bit, in mV."""
+    worst = None
+    for read in reads:
+        t0 = clock_rise(waves, read["t_clk"], vdd)
+        t = crossing(waves, "v(xcore.sae)", SAE_DECIDE * vdd, True, t0, t0 + period)
+        if t is None:
+            raise CheckError(f"SAE did not rise in the read at {t0:.2f} ns")
+        for bit in range(8):
+            sign = 1 if (read["expect"] >> bit) & 1 else -1
+            split = sign * (sample(waves, sense_node(bit, "st"), t)
+                            - sample(waves, sense_node(bit, "sc"), t))
+            line = sign * (sample(waves, f"v(xcore.dl{bit})", t)
+                           - sample(waves, f"v(xcore.dlb{bit})", t))
+            if worst is None or split < worst[0]:
+                worst = (split, line)
+    return worst[0] * 1e3, worst[1] * 1e3
+
+
+def race_margins(waves, vdd):
+    """Least time from PCHB's rise to any wordline's rise, and from any wordline's fall to
+    PCHB's fall, over every cycle and row, in ps; negative where the edges cross."""
+    precharge_off = pulses(waves, "v(xcore.pchb)", PCHB_OFF * vdd)
+    before = after = None
+    for row in range(16):
+        for rise, fall in pulses(waves, f"v(xcore.wl{row})", WL_OPEN * vdd):
+            overlap = [(min(fall, b) - max(rise, a), a, b) for a, b in precharge_off]
+            shared, a, b = max(overlap, default=(0.0, 0.0, 0.0))
+            if shared <= 0:
+                raise CheckError(f"WL{row} opened at {rise:.2f} ns with the precharge on")
+            before = rise - a if before is None else min(before, rise - a)
+            after = b - fall if after is None else min(after, b - fall)
+    if before is None:
+        raise CheckError("no wordline opened")
+    return before * 1e3, after * 1e3
+
+
+def rail_bounce(waves, reads, vdd, period):
+    """Peak of VSSA above VSS and of v(vdd) - VDDP over the read cycles, in mV."""
+    time = waves["time"]
+    vssa = vector(waves, "v(xcore.vssa)")
+    droop = vector(waves, "v(vdd)") - vector(waves, "v(xcore.vddp)")
+    rise = sag = -np.inf
+    for read in reads:
+        t0 = clock_rise(waves, read["t_clk"], vdd)
+        if t0 + period > time[-1]:
+            raise CheckError(f"the read at {t0:.2f} ns ends after the simulation")
+        keep = (time >= t0) & (time <= t0 + period)
+        if keep.sum() < 4:
+            raise CheckError(f"too few points in the read at {t0:.2f} ns")
+        rise = max(rise, float(vssa[keep].max()))
+        sag = max(sag, float(droop[keep].max()))
+    return rise * 1e3, sag * 1e3
+
+
+def margins(expect, waves, vdd):
+    period = expect["period_ns"]
+    reads = real_reads(expect)
+    out = {}
+    out["split_mv"], out["dl_split_mv"] = split_at_sense(waves, reads, vdd, period)
+    out["pchb_to_wl_ps"], out["wl_to_pchb_ps"] = race_margins(waves, vdd)
+    out["vssa_rise_mv"], out["vddp_droop_mv"] = rail_bounce(waves, reads, vdd, period)
+    return out
+
+
 def figures(expect, waves, vdd, rails=None):
     out = {}
     if expect.get("collapsed"):
@@ -239,7 +334,9 @@ def main(argv):
     bench = argv[1]
     rails = {}
     for item in argv[2:]:
-        rail, _, value = item.partition("=")
+        rail, equals, value = item.partition("=")
+        if not equals:
+            raise CheckError(f"not a RAIL=PF argument: {item!r}")
         rails[rail] = float(value)
     run = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
@@ -250,7 +347,10 @@ def main(argv):
         raise CheckError(f"no expectations {expect_path}: run make first")
     expect = json.loads(expect_path.read_text())
     waves = load_waves(Path(run) / "waves.txt")
-    for name, value in figures(expect, waves, float(vdd), rails).items():
+    out = figures(expect, waves, float(vdd), rails)
+    if bench in MARGIN_BENCHES:
+        out |= margins(expect, waves, float(vdd))
+    for name, value in out.items():
         print(f"{name} = {value:.6g}")
 
 
