@@ -67,3 +67,21 @@ signoff: all
 	done
 	@echo "== signoff/pending"
 	@cat $(ROOT)/signoff/pending
+
+# ---------------------------------------------------------------- crossings
+
+# Each block's shortest bench where the supply and temperature ranges cross the process
+# corners, run once outside CI. The corner gives the process; vdd and temp each take their
+# own --at, since commas inside one would sweep.
+CROSSINGS := ss:1.98:-40 ff:1.62:85 sf:1.62:85 fs:1.62:-40 ff:1.98:-40
+CROSSING_BENCHES := snm latch slice
+
+.PHONY: crossings
+
+crossings:
+	@cd $(ROOT) && status=0; for point in $(CROSSINGS); do \
+	    set -- $$(echo $$point | tr ':' ' '); \
+	    echo "== $$1 $$2 V $$3 C"; \
+	    signoff sim signoff/sram32.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 \
+	        --at temp=$$3 -j 3 --out build/signoff/crossings/$$1_$$2v_$$3c || status=1; \
+	done; exit $$status

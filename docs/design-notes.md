@@ -128,3 +128,35 @@ met. Block benches named here were run on the schematic at the corner given.
     is. The write drivers' full-swing data lines, the output latches and the timing drivers
     remain to be measured.
 
+
+## Margin, latch and slice benches
+
+- **The whole array in the snm deck made each DC point cost about 2.5 s.** A scratch deck with
+  the 256 cells in 16 columns and the power block, at tt without mismatch, needed about 5 s for
+  its operating point and about 2.5 s for each point of a butterfly sweep, so 40 samples at five
+  corners were out of reach. The deck now reduces the array to the devices that leak into
+  VSSA in retention, in four groups of 64 copies, against the footer switch, the diode and the
+  header at power's sizes. Its VSSA matched the scratch deck's operating point of the real
+  cells, 0.353 against 0.352 V at tt and 0.483 against 0.483 V at ff (plain runs of the snm
+  bench, schematic); at ff the sleep bench settles at the same 0.483 V. Bypass halves the
+  rest of the cost, since the reduction stands still through the sweeps.
+- **A DC sweep of the write cell showed no hysteresis.** Swept down and back, the cell flipped
+  at the same bitline level each way: ngspice applies the nodeset at every point of a DC
+  sweep, so the state before the sweep point is lost. The write margin now comes from a
+  transient with slow bitline ramps, 18 mV/ns against a cell that settles in tens of ps.
+- **Wordlines close after the precharge returns, in every write** (patterns bench, schematic:
+  `signoff sim signoff/sram32.toml patterns --corner tt -j 1 --out build/signoff/margins1`, and
+  `--corner ff,sf -j 2 --out build/signoff/margins3`). PCHB's 90% fall comes before the
+  wordline's 10% fall by 216 ps at tt, 179 ps at ff and 256 ps at sf, against a row of at
+  least 50 ps the other way. In a read the SAE cut-off closes the wordline about 4 ns early;
+  in a write only CLK's fall closes it, through the WLEN gate, its three-stage taper, the row
+  NAND3 and the driver, while PCHB falls through one gate and its driver. The fix belongs in
+  the timing block: the self-timed write wordline cut-off, or a PCHB fall held back behind
+  WLEN. Open.
+- **PCHB's rise leads the wordlines by only 33 ps at ff** (same runs; 59 ps at tt, 66 ps at
+  sf), against 50 ps. The PCHB driver now also carries the sense amplifiers' reset gates.
+  Open, for the timing block.
+- **VDDP droops 42 mV at tt, 53 mV at ff and 33 mV at sf during reads** (same runs), against
+  30 mV. The peak comes 1.0 to 1.2 ns after CLK, while SAE rises and the output latches and
+  QI drivers switch; the droop at the CLK edge itself is 20 to 27 mV. VSSA rises 10.3, 15.6
+  and 8.2 mV, within its 20 mV. Open, for the header, the VDDP decap or the sense-time load.
