@@ -45,8 +45,8 @@ rwlw wlw_s wlw 1k
 xw blw blbw wlw vdd 0 0 bitcell
 .nodeset v(xw.q)={vdd} v(xw.qb)=0
 
-* retention state of the array for its VSSA: footer switch off, diode on, header off,
-* sized as in power.sp; the bitlines sit on the collapsed VDDP through the precharge
+* retention state of the array for its VSSA: footer switch off, diode on, header off, at
+* the power block's sizes; the bitlines sit on the collapsed VDDP through the precharge
 xftr vssr 0 0 0 sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=22
 xdio vssr vssr 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xhdr vddr vdd vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=64

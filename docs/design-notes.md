@@ -131,6 +131,11 @@ met. Block benches named here were run on the schematic at the corner given.
 
 ## Margin, latch and slice benches
 
+- **Sign of the split at SAE.** A stored 1 holds the cell's BL-side node high, so a read of 1
+  discharges BLB and DLB, and ST, behind DL, stays high. The checker signs ST - SC and
+  DL - DLB by the expected bit on that rule; in the patterns bench at tt every read and bit
+  came out positive, the least at 236 mV, with all 512 bits read correctly.
+
 - **The whole array in the snm deck made each DC point cost about 2.5 s.** A scratch deck with
   the 256 cells in 16 columns and the power block, at tt without mismatch, needed about 5 s for
   its operating point and about 2.5 s for each point of a butterfly sweep, so 40 samples at five
