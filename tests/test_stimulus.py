@@ -89,3 +89,48 @@ def test_collapsed_start_loads_every_cell():
     # word 1 holds 0xFF: bit 3 sits in column 6 (slice 3), row 0, node q high
     assert "v(xcore.xcolumn3.xc0.q)={vdd}" in text
     assert f"v(xcore.xslice3.xcol.xc0.q)={{{st.VSSA_IC}}}" in text
+
+
+def level_at(program, pin, t):
+    return [level for when, level in program.events[pin] if when < t][-1]
+
+
+def memory_replay(program):
+    """Reads found unwritten or differing from the last write, replayed from the pin levels."""
+    memory, wrong = {}, []
+    expected = {read["t_clk"]: read["expect"] for read in program.reads if read["addr"] is not None}
+    for rise in program.rises:
+        if level_at(program, "csb", rise):
+            continue
+        addr = sum(level_at(program, f"a{i}", rise) << i for i in range(5))
+        if not level_at(program, "web", rise):
+            memory[addr] = sum(level_at(program, f"d{i}", rise) << i for i in range(8))
+        elif memory.get(addr) != expected.get(rise):
+            wrong.append(rise)
+    return wrong
+
+
+def test_power_window_toggles_address_data_and_q():
+    p, figures = st.power()
+    start, end = p.window["from"], p.window["to"]
+    assert start in p.rises and (end - start) % st.PERIOD_NS == 0
+    for pin in ["a0"] + [f"d{i}" for i in range(8)]:
+        levels = {level_at(p, pin, rise) for rise in p.rises if start <= rise < end}
+        assert levels == {0, 1}, pin
+    # Q turns over every bit on each read in the window, the first one included
+    words = [r["expect"] for r in p.reads if r["t_clk"] < end]
+    assert len([r for r in p.reads if start <= r["t_clk"] < end]) == 10
+    assert all(a ^ b == 0xFF for a, b in zip(words, words[1:]))
+    assert figures["bits_correct"] == ["power"]
+
+
+def test_power_reads_only_written_words():
+    p, _ = st.power()
+    assert memory_replay(p) == []
+    assert all(r["group"] == "power" for r in p.reads)
+    # a read of a word never written is caught
+    q = st.Program("x")
+    q.reset()
+    q.write(3, 0x5A)
+    q.read(4, 0x5A, "power")
+    assert memory_replay(q) == [q.rises[-1]]

@@ -329,22 +329,33 @@ def address():
     return p, {"bits_correct": ["address"]}
 
 
+POWER_WORDS = (0x5A, 0xA5)    # both polarities in every word, complements of each other
+POWER_PAIRS = 10
+
+
+def power_address(k):
+    """Write k of the window: a new row each time, A0 alternating."""
+    return (((5 * k + 2) % 16) << 1) | (k & 1)
+
+
 def power():
     p = Program("power")
     p.reset()
-    for addr in range(4):
-        p.write(addr, checkerboard(addr))
-    start = p.time - PERIOD_NS / 2 - PERIOD_NS
-    for n in range(20):
-        addr = (5 * n) & 31
-        if n % 2:
-            p.write(addr, checkerboard(addr, n % 4 == 1))
-        else:
-            p.read(addr ^ 1, 0, "none")
-    p.reads = [r for r in p.reads if r["group"] != "none"]
-    p.window = {"from": start + PERIOD_NS, "to": start + 21 * PERIOD_NS}
+
+    # two words for the first read and for the Q that comes before it
+    p.write(power_address(-2), POWER_WORDS[0])
+    p.write(power_address(-1), POWER_WORDS[1])
+    p.read(power_address(-2), POWER_WORDS[0], "power")
+
+    # alternating write and read; each read takes the word written two cycles before, so Q
+    # turns over every bit on every read, and the address moves in row and A0 every cycle
+    start = p.time
+    for k in range(POWER_PAIRS):
+        p.write(power_address(k), POWER_WORDS[k % 2])
+        p.read(power_address(k - 1), POWER_WORDS[(k - 1) % 2], "power")
+    p.window = {"from": start, "to": start + 2 * POWER_PAIRS * PERIOD_NS}
     p.idle()
-    return p, {"active_mw": "window"}
+    return p, {"active_mw": "window", "bits_correct": ["power"]}
 
 
 def sleep():
