@@ -1,8 +1,4 @@
-"""Types out ip/sram32x8_core.sp, the regular top level of the macro's analog core.
-
-Run `python3 ip/gen_core.py > ip/sram32x8_core.sp` after a change here; the output is
-committed beside this script and is not to be edited by hand.
-"""
+"""Types out ip/sram32x8_core.sp, the macro's analog top level."""
 
 # estimated wire loads, fF (met1/met2 at about 0.2 fF/um over the array's spans)
 WIRE_FF = {

@@ -68,7 +68,9 @@ xn5 n6 csn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xp7 sel seln VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn7 sel seln VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PCHB = CLK and not ISO; 16 columns of precharge (~48 um PMOS gate) + wire
+* PCHB = CLK and not ISO; 16 columns of precharge and 16 SA reset gates
+* (~72 um) + wire. The pull-downs of PCHB, SAE, LE and LCLK act at CLK fall
+* with the whole low phase to finish, so they are sized for 5 ns, not speed
 xp8 pchn cki VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp9 pchn isob VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn9 pchn cki n9 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,8 +78,9 @@ xn8 n9 isob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xp10 PCHB pchn VDDP VDDP sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xn10 PCHB pchn VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* WLEN = CLK and sel and not cut; cut = the chain's first stage, in reads only, so
-* a read's wordline is a short pulse and the bitlines swing only part way
+* WLEN = CLK and sel and not cut; cut = c1, the chain's first stage, in reads
+* only: a read's wordline is a pulse of about 0.2 ns at tt, which sets the
+* bitline split, so the bitlines and data lines swing only part way
 xp11 cutb c1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn11 cutb c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xp12 wlenn cki VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,7 +104,8 @@ xn16 n17 sel VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xp19 WEN wenn VDDP VDDP sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xn19 WEN wenn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sense chain: a NAND3 like WLEN's (CLK and sel and read), then pairs like the row gate
+* sense chain: a NAND3 like WLEN's (CLK and sel and read), then pairs like the
+* predecoder gate
 xp20 c0 cki VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xp21 c0 sel VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xp22 c0 wel VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -110,8 +114,8 @@ xn21 n22 wel n21 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xn20 n21 sel VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp23 c1 c0 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn23 c1 c0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* chain length: the knob for the bitline split at SAE, about 61 ps a pair at tt;
-* at 15 pairs the bitlines swung fully at ss before SAE, so 7
+* chain length: SAE waits for ST and SC to follow DL after the wordline pulse,
+* about 61 ps a pair at tt
 xd1 c1 d1 VDDP VSS timing_dly
 xd2 d1 d2 VDDP VSS timing_dly
 xd3 d2 d3 VDDP VSS timing_dly

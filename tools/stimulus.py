@@ -1,10 +1,4 @@
-"""Pin stimulus and expected results for the sram32x8 transistor benches.
-
-A Program is a list of clock cycles at 100 MHz. Each operation takes one CLK rise; the
-inputs for it change at the previous rise plus the hold time (or at the setup limit in the
-access bench). write() emits one PWL voltage source per pin, driving the bench's kit buffers,
-and a JSON file of what the checker must see on Q.
-"""
+"""Pin stimulus and expected reads for the sram32x8 transistor benches."""
 import json
 import sys
 from pathlib import Path

@@ -41,6 +41,15 @@ met. Block benches named here were run on the schematic at the corner given.
   has its own lightly loaded clock branch with an upsized NOR3 input and output stage (0.186 ns at
   tt, 0.261 ns at ss), and each latch input has a two-inverter data delay for hold margin, paid
   for out of setup slack.
+- **The first RDWB closed the isolation after the tail had begun to conduct** (scratch copy of the
+  access deck at tt, schematic). Taken from the chain's last pair like SAE, RDWB crossed 50% at
+  0.86 ns after CLK while SAE had passed 10% at 0.79 ns, so the latch pulled DL down through the
+  open isolation to 0.12 V. RDWB now comes from the sixth pair and rises 135 ps before SAE at tt,
+  185 ps at sf and 198 ps at ss.
+- **The read wordline pulse widened when WLEN moved into the predecoder** (same scratch deck at
+  tt). The predecoder's NAND3 pulls up through a 1 um PMOS, so the wordline fell later and stayed
+  open 0.27 ns instead of 0.23 ns. The cut now comes from the chain's first stage, c1, which gives
+  0.19 ns at tt, 0.27 ns at sf and 0.30 ns at ss.
 - **Precharge still on when the wordline opened** (PCHB at 90% 40 ps after WL at 10%). WLEN now
   goes through a three-stage taper and the PCHB driver was upsized: the margin is +83 ps at tt,
   +125 ps at ss and +58 ps at ff.
@@ -140,4 +149,54 @@ met. Block benches named here were run on the schematic at the corner given.
     rose from 3.68 to 5.58 mV, so the SA's own nodes are a small share and the pair stays as it
     is. The write drivers' full-swing data lines, the output latches and the timing drivers
     remain to be measured.
+
+  The first core's power pattern wrote 0x00 into one column and read words never written (design
+  review C2). The power bench now alternates writes and reads over both columns and changing rows,
+  each read taking the word written two cycles before, so A0, every D bit and every Q bit toggle.
+  Every figure below is from `signoff sim signoff/sram32.toml power --corner tt -j 1` on the
+  schematic, and each split from a scratch copy of that run's deck with a 0 V source in each
+  block's supply, averaged over the same 20-cycle window. Every read in these runs was correct
+  (88 bits of 88).
+
+  | step | circuit | active power | mean current |
+  |---|---|---|---|
+  | fair pattern | first core, unchanged (`--out build/signoff/power1`) | 0.849 mW | 472 uA |
+  | attempt 2 | isolation on RDWB, open only in a selected read | 0.703 mW | 391 uA |
+  | attempt 3 | read wordline cut by the chain's first pair, d1 | 0.656 mW | 364 uA |
+  | attempt 4 | cut from c1, WLEN through the predecoder, lighter low-phase drivers | 0.611 mW | 340 uA |
+
+  | block | first core | attempt 2 | attempt 4 |
+  |---|---|---|---|
+  | timing | 151 uA | 158 uA | 140 uA |
+  | sense amplifiers (8) | 172 uA | 86 uA | 86 uA |
+  | write drivers (8) | 19 uA | 15 uA | 15 uA |
+  | columns in the slices (8) | 45 uA | 46 uA | 30 uA |
+  | unselected columns (8) | 45 uA | 46 uA | 29 uA |
+  | rowdec | 26 uA | 26 uA | 26 uA |
+  | power block and Q gates, array supply | 15 uA | 15 uA | 15 uA |
+
+  - Attempt 2, adopted: the amplifier's isolation on its own gate, RDWB, so a write leaves it
+    isolated. The crowbar of the S or R inverter in writes was 86 uA of the amplifiers' 172 uA.
+  - Attempt 3, adopted: a read's wordline closes once the first chain pair has switched, about
+    0.23 ns after it opens at tt, instead of after SAE. The data lines now swing about 0.4 V and
+    the columns' share fell by a third. The half-selected column in a read has no data line to
+    load it and still swings 1.1 V at tt.
+  - Attempt 4, adopted: WLEN gates the four A2A1 predecoder lines instead of sixteen row NAND3s
+    (timing's WLEN group fell from 18 to 5 uA, rowdec rose by the pulsing predecoder line), the
+    read wordline cut moved to c1, and the pull-downs of PCHB, SAE, LE and LCLK, which act in the
+    5 ns low phase, were cut to about half. Access at ss stayed at 2.29 ns at -40 C and 2.18 ns at
+    85 C (`signoff sim signoff/sram32.toml access --corner ss -j 2 --at temp=-40,85`).
+
+  Attempts 2 to 4 all missed 0.6 mW on the fair pattern, so the work stops here.
+  The remaining 340 uA is mostly load that the settled blocks fix. The sense amplifiers draw 86
+  uA: each read recharges one latch node carrying about 50 fF of L = 0.5 gate from the offset
+  budget, and the output latch, QI and the Q gate turn over on every read of this pattern. In
+  timing, PCHB (32 uA), LCLK (24 uA), SAE (18 uA) and WEN (11 uA) mostly charge the precharge and
+  sense amplifier gates and the wire estimates. The estimates on PCHB, LCLK, SAE, RDWB, LE, WEN
+  and the four column selects switch about 280 fF a cycle on average, about 50 uA. A self-timed
+  write cut-off was not tried: in a write at tt the half-selected column's bitline reaches 0.02 V
+  0.35 ns after its wordline opens, sooner than any write wordline that still flips a cell at sf,
+  so it would save nothing at tt. The next steps are the extracted slice's real wire capacitance
+  in place of the estimates, and a smaller latch node in the sense amplifier if its offset budget
+  allows.
 

@@ -79,3 +79,47 @@ sigma(dI/I) = 2 sigma(Vth) / Vov. For the access device at sf (Vov about 0.9 V) 
 so a cell four sigma weak keeps about half its nominal current. Six sigma of SA offset is about
 24 mV, so the nominal split at SAE must be at least about 50 mV at the slowest corner, and we
 aim at 100 mV or more.
+
+## Active power budget
+
+The limit is 0.6 mW at tt (333 uA at 1.8 V). The budget below adds up to 0.54 mW (300 uA), so
+that the extracted slice's wiring, which replaces the wire estimates, has about 33 uA of room. The
+measured columns are from the power bench at tt on the schematic, split over the bench's window by
+a scratch copy of its deck with a 0 V source in each block's supply (design notes, attempts at
+missed limits). The sequencer runs co-simulated in the benches; as kit cells its clock pin and
+first flops will draw about 20 uA more.
+
+| block | first core, fair pattern | now | budget |
+|---|---|---|---|
+| timing: clock, latches, PCHB, WLEN, WEN, sense chain, SAE, RDWB, LE, LCLK, column select | 151 uA | 140 uA | 95 uA |
+| column slices: 8 sense amplifiers | 172 uA | 86 uA | 86 uA |
+| column slices: 8 write drivers | 19 uA | 15 uA | 14 uA |
+| column slices: precharge and mux of the 8 selected columns | 45 uA | 30 uA | 25 uA |
+| unselected columns: precharge | 45 uA | 29 uA | 22 uA |
+| rowdec | 26 uA | 26 uA | 20 uA |
+| power block and Q path (Q gates driving the pins) | 15 uA | 15 uA | 15 uA |
+| sequencer clock as kit cells | | | 20 uA |
+| total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 297 uA (0.535 mW) |
+
+The sense amplifiers' share is fixed by their settled sizes: each read recharges one latch node of
+about 50 fF (the L = 0.5 pairs that the offset budget sets) and turns over the output latch and QI.
+The timing budget counts on the extracted wiring being lighter than the 60 fF estimated on each
+clock-phase net; until the slice is drawn it is 45 uA short.
+
+## Read swing
+
+A read's wordline is a pulse, cut by the sense chain's first stage, so the split is set by the
+pulse and the cell current rather than by SAE. The amplifier sees ST - SC, which follows the data
+lines through the isolation devices with a lag; RDWB freezes it one chain pair before SAE. The
+figures below are from scratch copies of the access deck at each corner with ST, SC, DL and DLB of
+slice 0 saved (schematic, reads of 0xFF and 0x00, values at SAE's 50% point).
+
+| corner | wordline open | ST - SC at SAE | DL - DLB at SAE |
+|---|---|---|---|
+| tt | 0.19 ns | 166 to 180 mV | 308 to 317 mV |
+| ss | 0.30 ns | 163 to 178 mV | 313 to 323 mV |
+| sf | 0.27 ns | 163 to 183 mV | 417 to 428 mV |
+| fs | FS_OPEN | FS_ST | FS_DL |
+
+Every corner keeps more than three times the 50 mV floor (a 4 sigma weak cell keeps about half
+its current) and stays under the 400 mV that the amplifier is sized for at fs.
