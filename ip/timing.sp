@@ -68,14 +68,21 @@ xn5 n6 csn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xp7 sel seln VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn7 sel seln VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PCHB = CLK and not ISO; 16 columns of precharge and 16 SA reset gates
-* (~72 um) + wire. The pull-downs of PCHB, SAE, LE and LCLK act at CLK fall
-* with the whole low phase to finish, so they are sized for 5 ns, not speed
-xp8 pchn cki VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PCHB = not ISO and (CLK or wlx); 16 columns of precharge and 16 SA reset
+* gates (~72 um) + wire. wlx is WLEN after two delay pairs, a replica of the
+* row path (predecoder NAND3 and inverter, row NAND2 and driver), so in a
+* write, which CLK's fall ends, precharge returns only once the wordline is
+* shut. The pull-downs of PCHB, SAE, LE and LCLK act at CLK fall with the
+* whole low phase to finish, so they are sized for 5 ns, not speed
+xd8 WLEN wx1 VDDP VSS timing_dly
+xd9 wx1 wlx VDDP VSS timing_dly
+xp8 pchn cki n8 VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp8x n8 wlx VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp9 pchn isob VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn9 pchn cki n9 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn8 n9 isob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp10 PCHB pchn VDDP VDDP sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xn9 pchn cki n9 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn9x pchn wlx n9 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn8 n9 isob VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp10 PCHB pchn VDDP VDDP sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xn10 PCHB pchn VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * WLEN = CLK and sel and not cut; cut = c1, the chain's first stage, in reads
