@@ -1,22 +1,24 @@
 """Types out ip/sram32x8_core.sp, the macro's analog top level."""
 
-# estimated wire loads, fF (met1/met2 at about 0.2 fF/um over the array's spans). The drawn
-# slice brings its own extracted wiring, so its column's bitlines get none here, a wordline only
-# the 8 unselected columns' share and a data line only the run to the neighbour's mux.
+# estimated wire loads, fF, at about 0.2 fF/um (the drawn slice's met2 and met3 tracks extract
+# at 0.2 to 0.24 fF/um). The drawn slice brings its own extracted wiring, so its column's bitlines
+# get none here, a wordline only the 8 unselected columns' share and a data line only the run to
+# the neighbour's mux. Each net from the timing block runs across the eight slices, 8 x 11.8 um,
+# plus the feed from the timing block: about 100 um, 20 fF, on top of each slice's own tracks.
 WIRE_FF = {
     "wl": 11.0,      # 8 unselected cells at 1.4 fF, as extracted over one cell of the slice
     "bl": 10.0,      # unselected column, each line of a pair (9.4 to 9.6 fF extracted in the slice)
     "dl": 3.0,       # slice edge to the unselected column's mux
-    "pchb": 60.0,    # across 16 columns
-    "sae": 60.0,
-    "rdwb": 40.0,
-    "le": 40.0,
-    "wen": 60.0,
-    "lclk": 60.0,
-    "sel": 30.0,
-    "isoi": 40.0,
-    "qclri": 40.0,
-    "qi": 15.0,
+    "pchb": 20.0,
+    "sae": 20.0,
+    "rdwb": 20.0,
+    "le": 20.0,
+    "wen": 20.0,
+    "lclk": 30.0,    # also up the row decoder's latches
+    "sel": 20.0,
+    "isoi": 40.0,    # also along the 16 wordline clamps
+    "qclri": 20.0,
+    "qi": 15.0,      # slice to its Q gate in the power block
 }
 
 WLS = " ".join(f"wl{r}" for r in range(16))

@@ -64,16 +64,18 @@ xsa5 dlo dlbo sae rdwb le qclr qi5 pchb vddp 0 senseamp
 xsa6 dlo dlbo sae rdwb le qclr qi6 pchb vddp 0 senseamp
 xsa7 dlo dlbo sae rdwb le qclr qi7 pchb vddp 0 senseamp
 
-* gate loads of the blocks not in this bench and the core's wire estimates
-* PCHB: 15 more columns' precharge and equalizer gates (2.5 um each) and 60 fF of wire
-cpchb pchb 0 120f
-csae sae 0 60f
-crdwb rdwb 0 40f
-cle le 0 40f
-* WLEN: 16 row NAND3 inputs; WEN and LCLK: 7 more write drivers and the latches
-cwlen wlen 0 100f
-cwen wen 0 100f
-clclk lclk 0 110f
+* gate loads of the blocks not in this bench, the core's wire estimates (20 fF a net) and the
+* other seven slices' own extracted tracks (PCHB 8.5, SAE 7.5, RDWB 2.0, LE 7.0 fF a slice)
+* PCHB: 15 more columns' precharge and equalizer gates (2.5 um each)
+cpchb pchb 0 140f
+csae sae 0 75f
+crdwb rdwb 0 35f
+cle le 0 70f
+* WLEN: 4 predecoder gates, the LCLK gate and the precharge replica; WEN and LCLK: 7 more
+* write drivers and the latches
+cwlen wlen 0 45f
+cwen wen 0 80f
+clclk lclk 0 100f
 csel sel0 0 30f
 cselb sel0b 0 30f
 csel1 sel1 0 30f

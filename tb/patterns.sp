@@ -9,10 +9,10 @@ set wr_vecnames
 save v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
 
 * margins: sense nodes, data lines, timing, rails
-save v(xcore.xslice0.xsa.st) v(xcore.xslice1.xsa.st) v(xcore.xslice2.xsa.st) v(xcore.xslice3.xsa.st)
-save v(xcore.xslice4.xsa.st) v(xcore.xslice5.xsa.st) v(xcore.xslice6.xsa.st) v(xcore.xslice7.xsa.st)
-save v(xcore.xslice0.xsa.sc) v(xcore.xslice1.xsa.sc) v(xcore.xslice2.xsa.sc) v(xcore.xslice3.xsa.sc)
-save v(xcore.xslice4.xsa.sc) v(xcore.xslice5.xsa.sc) v(xcore.xslice6.xsa.sc) v(xcore.xslice7.xsa.sc)
+save v(xcore.xslice0.xsa_st) v(xcore.xslice1.xsa_st) v(xcore.xslice2.xsa_st) v(xcore.xslice3.xsa_st)
+save v(xcore.xslice4.xsa_st) v(xcore.xslice5.xsa_st) v(xcore.xslice6.xsa_st) v(xcore.xslice7.xsa_st)
+save v(xcore.xslice0.xsa_sc) v(xcore.xslice1.xsa_sc) v(xcore.xslice2.xsa_sc) v(xcore.xslice3.xsa_sc)
+save v(xcore.xslice4.xsa_sc) v(xcore.xslice5.xsa_sc) v(xcore.xslice6.xsa_sc) v(xcore.xslice7.xsa_sc)
 save v(xcore.dl0) v(xcore.dl1) v(xcore.dl2) v(xcore.dl3) v(xcore.dl4) v(xcore.dl5) v(xcore.dl6) v(xcore.dl7)
 save v(xcore.dlb0) v(xcore.dlb1) v(xcore.dlb2) v(xcore.dlb3) v(xcore.dlb4) v(xcore.dlb5) v(xcore.dlb6) v(xcore.dlb7)
 save v(xcore.sae) v(xcore.pchb) v(xcore.vddp) v(xcore.vssa)
@@ -21,10 +21,10 @@ save v(xcore.wl8) v(xcore.wl9) v(xcore.wl10) v(xcore.wl11) v(xcore.wl12) v(xcore
 
 tran 0.5n $&tstop
 wrdata waves.txt v(clk) v(pd) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(vdd)
-+ v(xcore.xslice0.xsa.st) v(xcore.xslice1.xsa.st) v(xcore.xslice2.xsa.st) v(xcore.xslice3.xsa.st)
-+ v(xcore.xslice4.xsa.st) v(xcore.xslice5.xsa.st) v(xcore.xslice6.xsa.st) v(xcore.xslice7.xsa.st)
-+ v(xcore.xslice0.xsa.sc) v(xcore.xslice1.xsa.sc) v(xcore.xslice2.xsa.sc) v(xcore.xslice3.xsa.sc)
-+ v(xcore.xslice4.xsa.sc) v(xcore.xslice5.xsa.sc) v(xcore.xslice6.xsa.sc) v(xcore.xslice7.xsa.sc)
++ v(xcore.xslice0.xsa_st) v(xcore.xslice1.xsa_st) v(xcore.xslice2.xsa_st) v(xcore.xslice3.xsa_st)
++ v(xcore.xslice4.xsa_st) v(xcore.xslice5.xsa_st) v(xcore.xslice6.xsa_st) v(xcore.xslice7.xsa_st)
++ v(xcore.xslice0.xsa_sc) v(xcore.xslice1.xsa_sc) v(xcore.xslice2.xsa_sc) v(xcore.xslice3.xsa_sc)
++ v(xcore.xslice4.xsa_sc) v(xcore.xslice5.xsa_sc) v(xcore.xslice6.xsa_sc) v(xcore.xslice7.xsa_sc)
 + v(xcore.dl0) v(xcore.dl1) v(xcore.dl2) v(xcore.dl3) v(xcore.dl4) v(xcore.dl5) v(xcore.dl6) v(xcore.dl7)
 + v(xcore.dlb0) v(xcore.dlb1) v(xcore.dlb2) v(xcore.dlb3) v(xcore.dlb4) v(xcore.dlb5) v(xcore.dlb6) v(xcore.dlb7)
 + v(xcore.sae) v(xcore.pchb) v(xcore.vddp) v(xcore.vssa)

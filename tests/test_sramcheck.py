@@ -182,7 +182,7 @@ def margin_waves():
         w[f"v(xcore.wl{row})"] = np.zeros_like(M)
     for bit in range(8):
         for node in ("st", "sc"):
-            w[f"v(xcore.xslice{bit}.xsa.{node})"] = np.full_like(M, VDD)
+            w[f"v(xcore.xslice{bit}.xsa_{node})"] = np.full_like(M, VDD)
         w[f"v(xcore.dl{bit})"] = np.full_like(M, VDD)
         w[f"v(xcore.dlb{bit})"] = np.full_like(M, VDD)
     return w
@@ -191,8 +191,8 @@ def margin_waves():
 def set_split(w, bit, t0, st, sc, dl, dlb):
     """Sense nodes and data lines held at these levels through the read at t0."""
     keep = (M >= t0) & (M < t0 + 4.0)
-    w[f"v(xcore.xslice{bit}.xsa.st)"][keep] = st
-    w[f"v(xcore.xslice{bit}.xsa.sc)"][keep] = sc
+    w[f"v(xcore.xslice{bit}.xsa_st)"][keep] = st
+    w[f"v(xcore.xslice{bit}.xsa_sc)"][keep] = sc
     w[f"v(xcore.dl{bit})"][keep] = dl
     w[f"v(xcore.dlb{bit})"][keep] = dlb
 
@@ -244,7 +244,7 @@ def test_split_times_the_rise_of_sae_not_its_fall():
             set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
     set_split(w, 0, 10.0, 1.65, 1.5, 1.6, 1.4)
     # bit 3 reads a 0: 20 mV at SAE's 50% rise (11.1 ns), 300 mV once the latch resolves
-    w["v(xcore.xslice3.xsa.sc)"] = np.select([M < 10.9, M < 11.3], [1.65, 1.52], 1.80)
+    w["v(xcore.xslice3.xsa_sc)"] = np.select([M < 10.9, M < 11.3], [1.65, 1.52], 1.80)
     assert sc.split_at_sense(w, READS[:1], VDD, 10.0)[0] == pytest.approx(20.0, abs=0.01)
     w["v(xcore.sae)"] = np.zeros_like(M)
     with pytest.raises(sc.CheckError, match="SAE"):
@@ -323,7 +323,7 @@ def test_margins_fail_on_a_missing_vector():
     assert set(sc.margins(expect, w, VDD)) == {"split_mv", "dl_split_mv", "pchb_to_wl_ps",
                                                "wl_to_pchb_ps", "vssa_rise_mv",
                                                "vddp_droop_mv"}
-    for name in ("v(xcore.vssa)", "v(xcore.xslice7.xsa.sc)", "v(xcore.wl12)", "v(xcore.dlb4)"):
+    for name in ("v(xcore.vssa)", "v(xcore.xslice7.xsa_sc)", "v(xcore.wl12)", "v(xcore.dlb4)"):
         partial = dict(w)
         del partial[name]
         with pytest.raises(sc.CheckError, match="no vector"):

@@ -90,10 +90,10 @@ def test_reset_starts_high_then_pulses_low():
 def test_collapsed_start_loads_every_cell():
     lines = st.collapsed_ic(st.checkerboard)
     text = " ".join(lines)
-    assert text.count(".q)=") == 256 and text.count(".qb)=") == 256
+    assert text.count("q)=") == 256 and text.count("qb)=") == 256
     # word 1 holds 0xFF: bit 3 sits in column 6 (slice 3), row 0, node q high
     assert "v(xcore.xcolumn3.xc0.q)={vdd}" in text
-    assert f"v(xcore.xslice3.xcol.xc0.q)={{{st.VSSA_IC}}}" in text
+    assert f"v(xcore.xslice3.xcol_xc0_q)={{{st.VSSA_IC}}}" in text
 
 
 def level_at(program, pin, t):

@@ -213,7 +213,8 @@ def check_collapsed(waves, collapsed, vdd):
 
 # margins of the patterns bench
 def sense_node(bit, node):
-    return f"v(xcore.xslice{bit}.xsa.{node})"
+    """The amplifier's node in the drawn slice's flat extracted netlist (x1/n becomes x1_n)."""
+    return f"v(xcore.xslice{bit}.xsa_{node})"
 
 
 def pulses(waves, name, level):

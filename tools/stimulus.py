@@ -216,9 +216,11 @@ COLLAPSED_LOW = ["v(xcore.vddp)", "v(xcore.bl0)", "v(xcore.blb15)", "v(xcore.dl0
 
 
 def cell_node(addr, bit, node):
+    """A cell's node; the drawn slice is its flat extracted netlist, where x1/n becomes x1_n."""
     row, column = addr >> 1, addr & 1
-    where = f"xslice{bit}.xcol" if column == 0 else f"xcolumn{bit}"
-    return f"v(xcore.{where}.xc{row}.{node})"
+    if column == 0:
+        return f"v(xcore.xslice{bit}.xcol_xc{row}_{node})"
+    return f"v(xcore.xcolumn{bit}.xc{row}.{node})"
 
 
 def collapsed_ic(pattern):
