@@ -98,7 +98,7 @@ picture: $(GDS)/colslice.gds
 # corners, run once outside CI. The corner gives the process; vdd and temp each take their
 # own --at, since commas inside one would sweep.
 CROSSINGS := ss:1.98:-40 ff:1.62:85 sf:1.62:85 fs:1.62:-40 ff:1.98:-40
-CROSSING_BENCHES := snm latch slice
+CROSSING_BENCHES := snm latch
 
 .PHONY: crossings
 
@@ -108,4 +108,6 @@ crossings:
 	    echo "== $$1 $$2 V $$3 C"; \
 	    signoff sim signoff/sram32.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 \
 	        --at temp=$$3 -j 3 --out build/signoff/crossings/$$1_$$2v_$$3c || status=1; \
+	    signoff sim signoff/colslice.toml slice --corner $$1 --at vdd=$$2 \
+	        --at temp=$$3 -j 1 --out build/signoff/crossings/slice_$$1_$$2v_$$3c || status=1; \
 	done; exit $$status

@@ -105,8 +105,11 @@ xqp7b qx7 QI7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 xqo7n Q7 qx7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqo7p Q7 qx7 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* VDDP decap, 64 x 5/2 nfet gates, ~5 pF: carries the sub-ns edges
-* 64 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
-xdc VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64
+* VDDP decap, 160 x 5/2 nfet gates, ~13 pF: carries the sub-ns edges. The
+* sense amplifiers' S and R inverters and output latches draw a 0.3 ns burst
+* 0.4 ns after SAE; 5 pF let VDDP dip 50 mV at ff. The wake's restore (1.3 ns
+* at tt with 5 pF) stays well inside the two settle cycles
+* 160 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
+xdc VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=160
 
 .ends power

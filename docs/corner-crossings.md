@@ -16,11 +16,11 @@ shortest bench runs there once, outside CI.
 
     make crossings
 
-The target runs `signoff sim signoff/sram32.toml snm latch slice` at each crossing with
-`--corner` for the process and `--at vdd=... --at temp=...` for the conditions, `-j 3`, into
-`build/signoff/crossings/CORNER_VDDv_TEMPc`. Each `--at` takes one name, and the names
-combine: a comma inside one flag would sweep that name instead. The corner keeps its own
-resistance and capacitance settings, which no deck here uses.
+The target runs `signoff sim signoff/sram32.toml snm latch` and `signoff sim
+signoff/colslice.toml slice` at each crossing with `--corner` for the process and
+`--at vdd=... --at temp=...` for the conditions, into `build/signoff/crossings/`. Each `--at`
+takes one name, and the names combine: a comma inside one flag would sweep that name instead.
+The corner keeps its own resistance and capacitance settings, which no deck here uses.
 
 ## Results
 
@@ -38,6 +38,13 @@ the write margin, 0.9 V for the retention cell voltage.
 
 Every block works at every crossing and every row holds. The retention cell voltage is
 printed from the plain run at each crossing.
+
+After that run the timing block changed (PCHB's fall now waits for a replica of the row path,
+and its driver is stronger) and the slice became its extracted netlist. The latch and slice
+benches were run again at every crossing, with `signoff sim signoff/sram32.toml latch` and
+`signoff sim signoff/colslice.toml slice` as above, into `crossings/latch_*` and
+`crossings/slice_*`: 4 of 4 and 2 of 2 bits at each of the five. The snm bench covers the bit
+cell alone, which did not change, and was not run again.
 
 For comparison, the same benches at the named corners, from the schematic: the margins from
 `signoff sim signoff/sram32.toml snm --corner tt -j 1 --samples 40` and the same at

@@ -274,6 +274,16 @@ the whole width, so in the macro they still need a place under their own cells.
   in place of the estimates, and a smaller latch node in the sense amplifier if its offset budget
   allows.
 
+  The drawn slice then replaced the schematic one and raised the figure to 0.708 mW, with the
+  global wire estimates taken from the drawn pitch (below, the drawn slice in the macro). By
+  block at tt: timing 157 uA, the eight slices 170 uA, the unselected columns 25 uA, rowdec
+  28 uA, the power block and Q 13 uA, of 393 uA. What remains is charge on loads that the
+  settled blocks fix: the amplifiers' latch nodes with their drawn spines (about 45 fF a read
+  on the low side alone), PCHB and LCLK, which switch every cycle (41 and 24 uA of their
+  drivers), and full-swing writes of the data lines and the bitlines. Cutting it further needs
+  a lower-swing write or an amplifier drawn on one tier; neither fits this work, so active
+  power stays pending with its figure.
+
 ## Margin, latch and slice benches
 
 - **Sign of the split at SAE.** A stored 1 holds the cell's BL-side node high, so a read of 1
@@ -296,17 +306,72 @@ the whole width, so in the macro they still need a place under their own cells.
   transient with slow bitline ramps, 18 mV/ns against a cell that settles in tens of ps.
 - **Wordlines close after the precharge returns, in every write** (patterns bench, schematic:
   `signoff sim signoff/sram32.toml patterns --corner tt -j 1 --out build/signoff/margins1`, and
-  `--corner ff,sf -j 2 --out build/signoff/margins3`). PCHB's 90% fall comes before the
+  `--corner ff,sf -j 2 --out build/signoff/margins3`). PCHB's 90% fall came before the
   wordline's 10% fall by 216 ps at tt, 179 ps at ff and 256 ps at sf, against a row of at
-  least 50 ps the other way. In a read the SAE cut-off closes the wordline about 4 ns early;
-  in a write only CLK's fall closes it, through the WLEN gate, its three-stage taper, the row
-  NAND3 and the driver, while PCHB falls through one gate and its driver. The fix belongs in
-  the timing block: the self-timed write wordline cut-off, or a PCHB fall held back behind
-  WLEN. Open.
-- **PCHB's rise leads the wordlines by only 33 ps at ff** (same runs; 59 ps at tt, 66 ps at
-  sf), against 50 ps. The PCHB driver now also carries the sense amplifiers' reset gates.
-  Open, for the timing block.
+  least 50 ps the other way. In a read the sense chain cuts the wordline early; in a write only
+  CLK's fall closes it, through the WLEN gate, the predecoder, the row gate and the driver,
+  while PCHB fell through one gate and its driver. PCHB is now not ISO and (CLK or wlx), where
+  wlx is WLEN after two delay pairs, a replica of those four row stages, so the precharge
+  returns only once the wordline has shut. In scratch copies of the slice bench with WL0 and
+  PCHB measured, the write margin went from -166, -233, -137, -198 and -208 ps to +235, +416,
+  +166, +362 and +275 ps at tt, ss, ff, sf and fs. The patterns bench on the drawn slice then
+  gave 229 ps at tt, 161 ps at ff and 369 ps at sf (`--corner tt,ff,sf -j 3 --out
+  build/signoff/pat2`).
+- **PCHB's rise led the wordlines by only 33 ps at ff** (same first runs; 59 ps at tt, 66 ps
+  at sf), against 50 ps: the PCHB driver also carries the sense amplifiers' reset gates. An
+  interlock was tried first in a scratch copy, with PCHB, then a light copy of it, as a fourth
+  input of the WLEN gate and as the sense chain's start: it gave 130 to 390 ps of margin but
+  opened the wordline 125 to 225 ps later, all of it access time, and with the interlock on
+  WLEN alone a read's wordline never opened, since the chain's cut came before PCHB. Adopted
+  instead: the PCHB driver at 24 um (was 14) behind a 6 um pull-down stack (was 4). The slice
+  bench gave 86 ps at ff and 182 ps at ss, and the patterns bench 112 ps at tt, 77 ps at ff and
+  133 ps at sf (`pat2`); the wordline opens 28 ps later at ss than before, from the replica's
+  load on WLEN and the larger gates on the internal clock.
 - **VDDP droops 42 mV at tt, 53 mV at ff and 33 mV at sf during reads** (same runs), against
   30 mV. The peak comes 1.0 to 1.2 ns after CLK, while SAE rises and the output latches and
   QI drivers switch; the droop at the CLK edge itself is 20 to 27 mV. VSSA rises 10.3, 15.6
   and 8.2 mV, within its 20 mV. Open, for the header, the VDDP decap or the sense-time load.
+
+## The drawn slice in the macro
+
+Every run named here simulated the slice's extracted netlist (wiring capacitance, tt
+extraction) in place of its schematic, with the other blocks as schematics.
+
+- **The first patterns run on the drawn slice stopped at its first probe**: "no such vector
+  xcore.xslice0.xsa.st". signoff writes the extracted slice flat, x1/n becoming x1_n, and
+  renames a deck's probes into that form only where the slice is an instance at the deck's
+  top (the slice, latch and offset benches); under the core it does not. The patterns bench,
+  the checker and the collapsed start's `.ic` lines now name the slice's inner nets in the flat
+  form (`xcore.xslice0.xsa_st`, `xcore.xslice3.xcol_xc0_q`), and the retention bench at tt
+  reads back all 256 bits with them (`signoff sim signoff/sram32.toml retention --corner tt -j 1
+  --out build/signoff/ret_tt`). Those benches can no longer run with `--schematic`.
+- **Access grew by 0.4 ns on the drawn slice.** With the read wordline pulse and RDWB settled
+  on the schematic slice, access at ss was 2.29 ns at -40 C and 2.18 ns at 85 C; on the drawn
+  slice it is 2.70 and 2.51 ns (`signoff sim signoff/sram32.toml access --corner ss -j 2 --at
+  temp=-40,85 --out build/signoff/access_ss`), and 2.71 and 2.52 ns after the race fix
+  (`access_ss2`). It meets 4.0 ns and misses the 2.5 ns stretch. The amplifier's inner nets
+  carry the met3 spines between the periphery's tiers (ST and SC 12.9 and 12.6 fF, S 10.4 fF,
+  RB 9.6 fF, R 6.0 fF, LEB 6.2 fF), which slow both the isolation's follow and the latch; the
+  least split at SAE fell from 166 mV on the schematic to 86 mV at tt (`pat2`).
+- **The drawn slice raised active power** from 0.611 mW (schematic slice, attempt 4) to
+  0.738 mW (`signoff sim signoff/sram32.toml power --corner tt -j 1 --out
+  build/signoff/power_tt`), and the race fix to 0.753 mW (`power_tt2`). The core still carried
+  the first cut's estimates of 40 to 60 fF on each clock-phase net for a run across 16 columns
+  of a guessed pitch; the drawn pitch gives about 100 um across the eight slices, about 20 fF
+  at the 0.2 fF/um that the slice's own tracks extract at, besides each slice's own tracks,
+  which its netlist now carries. With those estimates active power is 0.708 mW (`power_tt3`).
+  The split by block is in docs/sizing.md; the row stays pending.
+- **A systematic offset of about +8 mV on the drawn slice** (offset bench at tt, 6 samples:
+  4.7 to 11.7 mV, sigma 2.5 mV, `signoff sim signoff/sram32.toml offset --corner tt -j 2
+  --samples 6 --out build/signoff/off_tt`). The sigma row holds with room, but the mean eats
+  into the split. The extracted coupling onto the two latch nodes is unequal: SAE 0.32 fF onto
+  ST against 0.52 fF onto SC, LE 0.27 against 0.78 fF, S 0.94 against 0.45 fF, R 0.34 against
+  0.97 fF and VSS 2.9 against 1.2 fF. SAE's rise alone kicks SC about 0.2 fF x 1.8 V / 25 fF,
+  some 14 mV, just as the latch starts. Open, for the layout: the spines mirrored about the ST
+  and SC pair.
+- **The planted isolation fault passes at ss.** With RDWB driven from the PCHB driver's input
+  the isolation is shut through the whole read, yet in scratch runs of the slice's row with the
+  patch applied the slice still read both bits at ss (and missed at tt, ff, sf and fs). At ss
+  the data lines' swing reaches the shut amplifier's nodes through the drawn coupling (DL onto
+  ST 0.18 fF, DLB onto SC 0.17 fF, and the 4.8 fF between ST and SC) before the slow latch
+  decides. The fault is still caught, since the row fails at four corners.

@@ -41,14 +41,14 @@ cases it found, and what the core now does about each:
 |---|---|---|---|---|
 | C1 | In a write the amplifier's isolation passed DL's low to about \|Vtp\|, so an S or R inverter conducted for the whole high phase (about 66 uA of the bench's 439 uA at tt). | high | The isolation gates have their own control, RDWB, low only in a selected read while CLK is high and until one chain pair before SAE. Writes, deselected cycles and ISO keep the amplifier isolated. | power bench (row active_mw at tt); slice and patterns benches read through the new control at every corner. |
 | C2 | The power bench wrote 0x00 into one column and read words it had never written, so A0, D and Q hardly toggled. | high | The bench alternates writes of changing data into both columns on changing rows with reads of the word written two cycles before, and Q turns over every bit on each read. | tests/test_stimulus.py (A0, every D bit and every Q bit toggle in the window; every read is of a written word); power bench. |
-| C3 | Every read swung the bitlines and data lines to near 0 V before SAE. | high | SAE is timed for a limited split (see the design notes' attempts). | patterns bench: split_mv (ST - SC at SAE, least over every read) at every corner, dl_split_mv beside it; power bench. |
+| C3 | Every read swung the bitlines and data lines to near 0 V before SAE. | high | A read's wordline is a pulse, cut by the sense chain's first stage, so the data lines swing about 0.4 V; SAE waits for ST and SC to follow (design notes, attempts at missed limits). | patterns bench: split_mv (ST - SC at SAE, least over every read) at every corner, dl_split_mv beside it; power bench. |
 | C4 | The write data latch had no input delay, so its hold margin against LCLK was about zero at ss. | medium | The same two-inverter input delay as the address and control latches. | latch bench: inputs moved 0.1 ns inside the hold and the setup limit, every written value read back, every corner (row latch_bits). |
 | C5 | The offset bench fired SAE and LE from ideal 100 ps edges. | medium | The offset bench drives the amplifier from the macro's own timing block, with seven more amplifiers and the other blocks' gate loads on SAE, RDWB, LE and PCHB. One bisection a sample; the repeat check is a short bench of its own. | offset bench (row sa_offset_mv, 40 samples at tt, ss and ff, extracted slice); offset_repeat bench (row offset_repeat_mv). |
-| C6 | The PCHB-before-WL margin was measured once, before the amplifiers' reset gates were added to PCHB. | medium | Both race margins are rows. | patterns bench: race_pchb_wl_ps (PCHB high before any WL rises) and race_wl_pchb_ps (every WL low before PCHB falls), at least 50 ps at every corner. |
+| C6 | The PCHB-before-WL margin was measured once, before the amplifiers' reset gates were added to PCHB. | medium | Both race margins are rows. Their first runs failed both (33 ps at ff; in writes PCHB fell before the wordline by up to 256 ps), so PCHB's fall now waits for a replica of the row path and its driver is stronger. | patterns bench: pchb_to_wl_ps (PCHB high before any WL rises) and wl_to_pchb_ps (every WL low before PCHB falls), at least 50 ps at every corner. |
 | C7 | Write margin with mismatch was not measured. | medium | A row. | snm bench: write margin, mean - 3 sigma, 40 samples, every corner. |
 | C8 | Retention hold margin with mismatch was not measured at the settled retention voltage. | high | A row, with VSSA from an operating point of the array's leakage, the footer switch off and the diode at that corner. | snm bench: hold margin in retention, mean - 3 sigma, and the retention cell voltage at every corner and at ff with 1.62 V; corner crossings (sf 1.62 V 85 C). |
 | C9 | pd_edge_read sampled Q 0.2 ns before the next rise, while the pin table said the data stays until after it. | low | The bench samples Q 0.1 ns after the next rise, and the pin table gives that hold. | retention bench (row pd_edge_read); tests/test_stimulus.py. |
-| C10 | The estimated wire loads are the same at every corner. | low | None in the circuit. The drawn slice's extracted capacitance now replaces the largest estimates (its bitlines, its share of each wordline and its data lines); the rest remain estimates. | This table; no run. |
+| C10 | The estimated wire loads are the same at every corner. | low | None in the circuit. The drawn slice's extracted capacitance now replaces the largest estimates (its bitlines, its share of each wordline, its data lines and its own tracks of every control net); the global runs across the eight slices are estimated from the drawn pitch, about 100 um at 0.2 fF/um. | This table; no run. |
 
 ## Review of the change after the first core
 
@@ -59,6 +59,6 @@ block, the drawn slice) was read against the specification and the landed netlis
 |---|---|---|---|---|
 | D1 | A power-down row with CLK running fails by design: a kit-cell clock gate alone costs about 1.6 uA at ff and 100 MHz. | medium | The running-clock figure will be a stretch row, with the first gate on CLK kept small. | Not covered yet: it needs the sequencer as kit cells (pending, idd-clock-running). |
 | D2 | CI cannot hold 60 minutes if every new check is a whole-macro run. | medium | The latch and slice benches run on the timing block, the row decoder and one slice; the offset bench bisects once a sample; bypass is on; the planted circuit fault reruns the slice's short row. | CI's printed wall and CPU minutes for each configuration. |
-| D3 | The 0.54 mW budget is out of reach with the first three levers alone. | high | The budget is set from the fair pattern's measured figure, lists the sequencer's clock, and a self-timed write wordline cut-off joins the levers. | power bench; budget table in docs/sizing.md. |
+| D3 | The 0.54 mW budget is out of reach with the first three levers alone. | high | The budget is set from the fair pattern's measured figure and lists the sequencer's clock. All the levers were tried but the self-timed write wordline cut-off, which cannot save the half-selected bitlines' charge at tt (they reach 0.02 V 0.35 ns after the wordline opens, sooner than a write at sf completes). active_mw stays pending with its analysis. | power bench; budget table in docs/sizing.md; design notes, attempts at missed limits. |
 | D4 | A bitline split overstates what the amplifier sees behind the mux and the isolation device. | high | The split row measures ST - SC at SAE, with DL - DLB printed beside it. | patterns bench, every corner (split_mv, dl_split_mv). |
-| D5 | An isolation fault on the wrong phase only slows the read and can pass. | medium | The planted fault ties the isolation control to the precharge clock, so the amplifier never sees its data lines during a read. | the fault's own run in `signoff run signoff/colslice.toml` against the slice's row. |
+| D5 | An isolation fault on the wrong phase only slows the read and can pass. | medium | The planted fault drives RDWB from the PCHB driver's input, so the isolation is open only while PCHB is low and the amplifier never sees its data lines during a read. Scratch runs of the slice's row with the patch applied missed at tt, ff, sf and fs and passed at ss, where the data lines' swing reaches the closed amplifier through coupling. | tests/faults/sa_isolation_on_pchb.patch, run by `signoff run signoff/colslice.toml` against slice_bits. |

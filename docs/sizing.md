@@ -89,22 +89,32 @@ a scratch copy of its deck with a 0 V source in each block's supply (design note
 missed limits). The sequencer runs co-simulated in the benches; as kit cells its clock pin and
 first flops will draw about 20 uA more.
 
-| block | first core, fair pattern | now | budget |
-|---|---|---|---|
-| timing: clock, latches, PCHB, WLEN, WEN, sense chain, SAE, RDWB, LE, LCLK, column select | 151 uA | 140 uA | 95 uA |
-| column slices: 8 sense amplifiers | 172 uA | 86 uA | 86 uA |
-| column slices: 8 write drivers | 19 uA | 15 uA | 14 uA |
-| column slices: precharge and mux of the 8 selected columns | 45 uA | 30 uA | 25 uA |
-| unselected columns: precharge | 45 uA | 29 uA | 22 uA |
-| rowdec | 26 uA | 26 uA | 20 uA |
-| power block and Q path (Q gates driving the pins) | 15 uA | 15 uA | 15 uA |
-| sequencer clock as kit cells | | | 20 uA |
-| total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 297 uA (0.535 mW) |
+| block | first core, fair pattern | schematic slice | drawn slice | budget |
+|---|---|---|---|---|
+| timing: clock, latches, PCHB, WLEN, WEN, sense chain, SAE, RDWB, LE, LCLK, column select | 151 uA | 140 uA | 157 uA | 95 uA |
+| column slices: 8 sense amplifiers | 172 uA | 86 uA | 170 uA, the three together | 86 uA |
+| column slices: 8 write drivers | 19 uA | 15 uA | | 14 uA |
+| column slices: precharge and mux of the 8 selected columns | 45 uA | 30 uA | | 25 uA |
+| unselected columns: precharge | 45 uA | 29 uA | 25 uA | 22 uA |
+| rowdec | 26 uA | 26 uA | 28 uA | 20 uA |
+| power block and Q path (Q gates driving the pins) | 15 uA | 15 uA | 13 uA | 15 uA |
+| sequencer clock as kit cells | | | | 20 uA |
+| total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 393 uA (0.708 mW) | 297 uA (0.535 mW) |
+
+The drawn-slice column is the power bench at tt with the slice's extracted netlist, the race fix
+of the timing block and the global wire estimates taken from the drawn pitch (`signoff sim
+signoff/sram32.toml power --corner tt -j 1 --out build/signoff/power_tt3`), split the same way;
+the slice's three parts share one extracted supply net and are not split. The timing block's
+drivers in that run: PCHB 41 uA, LCLK 24, SAE 23, LE 14, the clock buffers 12, WEN 11, the
+column selects 10, RDWB 7 and WLEN 3 (before the estimates fell, `power_tt2`), the rest its
+latches, gates and sense chain.
 
 The sense amplifiers' share is fixed by their settled sizes: each read recharges one latch node of
 about 50 fF (the L = 0.5 pairs that the offset budget sets) and turns over the output latch and QI.
-The timing budget counts on the extracted wiring being lighter than the 60 fF estimated on each
-clock-phase net; until the slice is drawn it is 45 uA short.
+The drawn slice adds its own wiring: 12.9 and 12.6 fF on ST and SC, 10.4 and 6.0 fF on S and R,
+9.6 fF on RB, 6.2 fF on LEB, 7.3 fF on each data line and 9.0 fF on each bitline, mostly the met3
+spines that carry these nets between the periphery's five tiers. That wiring is why the slices
+draw 39 uA more than on the schematic, and why the budget is not met (active power is pending).
 
 ## Read swing
 
@@ -119,7 +129,11 @@ slice 0 saved (schematic, reads of 0xFF and 0x00, values at SAE's 50% point).
 | tt | 0.19 ns | 166 to 180 mV | 308 to 317 mV |
 | ss | 0.30 ns | 163 to 178 mV | 313 to 323 mV |
 | sf | 0.27 ns | 163 to 183 mV | 417 to 428 mV |
-| fs | FS_OPEN | FS_ST | FS_DL |
 
-Every corner keeps more than three times the 50 mV floor (a 4 sigma weak cell keeps about half
-its current) and stays under the 400 mV that the amplifier is sized for at fs.
+The fs corner was not run in these scratch copies. On the drawn slice the split is smaller: its
+amplifier's nodes carry 12.6 to 12.9 fF of drawn wiring, so ST and SC follow the data lines more
+slowly. The patterns bench gives the least over every read as the rows split_mv (ST - SC) and
+dl_split_mv (DL - DLB, printed beside it): 86 and 219 mV at tt, 94 and 251 mV at ff and 79 and
+376 mV at sf (`signoff sim signoff/sram32.toml patterns --corner tt,ff,sf -j 3 --out
+build/signoff/pat2`, drawn slice). Each keeps more than the 50 mV floor, at sf by 29 mV; the
+drawn slice's systematic offset of about 8 mV (design notes) comes out of that room.
