@@ -12,11 +12,13 @@ xhd0p sleepb SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd
 xhd1n hg sleepb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak: header opens over ns, limits wake inrush
 xhd1p hg sleepb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ strong: header closes fast
 
-* header VDD -> VDDP, 64 x 7/0.18 = 448 um
-* RUN: ~8 ohm at ff, 30 mV with 16 discharged bitlines precharging.
+* header VDD -> VDDP, 160 x 7/0.18 = 1120 um
+* RUN: the droop is the header's IR drop. At 448 um VDDP fell 50 mV at ff in the
+* burst 0.4 ns after SAE (S and R inverters, output latches); 1120 um gives
+* about 22 mV, against 30 mV (scratch access runs at ff).
 * l=0.18: 0.15 nA/um off at ff 85 C (l=0.15: 44 nA/um).
-* 64 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
-xhdr VDDP hg VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=64
+* 160 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
+xhdr VDDP hg VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=160
 
 * footer gate driver
 xfd0n footb FOOT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -105,11 +107,9 @@ xqp7b qx7 QI7 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58
 xqo7n Q7 qx7 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xqo7p Q7 qx7 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* VDDP decap, 160 x 5/2 nfet gates, ~13 pF: carries the sub-ns edges. The
-* sense amplifiers' S and R inverters and output latches draw a 0.3 ns burst
-* 0.4 ns after SAE; 5 pF let VDDP dip 50 mV at ff. The wake's restore (1.3 ns
-* at tt with 5 pF) stays well inside the two settle cycles
-* 160 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
-xdc VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=160
+* VDDP decap, 64 x 5/2 nfet gates, ~5 pF: carries the sub-ns edges (13 pF
+* took only 5 mV off the droop at ff, so it stays at 5 pF)
+* 64 equal fingers as one kit device with m (the kit's own mult scales only its mismatch)
+xdc VSS VDDP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64
 
 .ends power

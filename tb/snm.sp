@@ -49,7 +49,7 @@ xw blw blbw wlw vdd 0 0 bitcell
 * the power block's sizes; the bitlines sit on the collapsed VDDP through the precharge
 xftr vssr 0 0 0 sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=22
 xdio vssr vssr 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xhdr vddr vdd vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=64
+xhdr vddr vdd vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.18 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=160
 
 * The 256 cells as their leaking devices, each cell with Q high and QB on VSSA: the off
 * pull-down and pull-up into VSSA and both pass gates to the bitline. Four groups of 64

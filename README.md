@@ -11,20 +11,21 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
               |                                  |                             |
    +----------v----------+   WL[15:0]   +--------v---------+            +------v------+
    | rowdec (VDDP)       |------------->| 8 x io:          |            | sram_seq    |
-   | latches, 2:4 predec,|              |  colslice        |            | (VDD, SV,   |
-   | NAND3 + WL driver,  |<--WLEN-------|  + column        |            |  co-sim)    |
-   | WL clamp on ISO     |              |  array 16 x 16   |            +------+------+
-   +---------------------+   timing     |  pch/eq, TG mux, |                   |
-                             (VDDP):    |  write driver,   |   ISO SLEEP FOOT QCLR, RDY
+   | latches, 2:4 predec |              |  colslice, drawn |            | (VDD, SV,   |
+   | (A2A1 with WLEN),   |<--WLEN-------|  + column        |            |  co-sim)    |
+   | NAND2 + WL driver,  |              |  array 16 x 16   |            +------+------+
+   | WL clamp on ISO     |   timing     |  pch/eq, TG mux, |                   |
+   +---------------------+   (VDDP):    |  write driver,   |   ISO SLEEP FOOT QCLR, RDY
                              clock,     |  sense amp,      |                   |
                              latches,   |  output latch    |                   |
                              SAE chain, +----+--------+----+                   |
                              PCHB WLEN       | QI     | VSSA                   |
-                             WEN LCLK LE     v        v                        |
-                                       +-----------------------------------+  |
+                             WEN LCLK        v        v                        |
+                             RDWB LE   +-----------------------------------+  |
                                        | power (VDD): header VDD -> VDDP,  |<-+
                                        | footer VSSA -> VSS (switch and    |
-                                       | diode), mode buffers, Q isolation |--> Q[7:0]
+                                       | diode), VDDP decap, mode buffers, |--> Q[7:0]
+                                       | Q isolation                       |
                                        +-----------------------------------+
 ```
 
@@ -86,12 +87,12 @@ complete high pulse, and may then be held low for the whole retention. To wake, 
 sequencer restarts at the next CLK rise, settles for two counted cycles and raises RDY. The first
 access is accepted at the rise after RDY rose, so the first read's data appears about 41 ns after
 PD falls (retention bench, every corner). A read or write accepted on the edge that samples PD
-completes, and a read's data stays on Q until after the next CLK rise.
+completes, and a read's data stays on Q until at least 0.1 ns after the next CLK rise.
 
 ## Using the project
 
-The project needs the kit under `$PDK_ROOT` (sky130A), ngspice with d_cosim, Verilator, Python 3
-with NumPy and pytest, and `signoff`, the installed sign-off command that runs every bench at
+The project needs the kit under `$PDK_ROOT` (sky130A), ngspice with d_cosim, Verilator, Magic
+and netgen, Python 3 with NumPy and pytest, KLayout's Python module, and `signoff`, the installed sign-off command that runs every bench at
 its corners and judges each figure against the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on the pending list
 (`signoff/pending`, printed by the test command).
@@ -99,16 +100,20 @@ its corners and judges each figure against the specification. Only a run whose l
     make run     # the whole macro at typical: both patterns, retention, wake, read-back
     make test    # the unit tests, then `signoff run` on each configuration in signoff/
 
-`make` alone builds the sequencer's co-simulation library and the bench stimulus from source.
+`make` alone builds the sequencer's co-simulation library, the bench stimulus, the checked core
+netlist and the slice's layout (`build/gds/colslice.gds`) from source. `make picture` redraws
+[docs/colslice.png](docs/colslice.png) from it, and `make crossings` runs each block's shortest
+bench at the corner crossings once, outside CI ([docs/corner-crossings.md](docs/corner-crossings.md)).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip/ | the analog blocks, one SPICE subcircuit a file; `gen_core.py` types out the top level |
+| layout/ | `colslice.py`, the column slice drawn on klayout.db from one device table; `plot.py`, its picture |
 | rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
 | tb/ | ngspice benches and the harness that drives the macro's pins |
 | tools/ | bench stimulus and the checker that turns waveforms into figures |
-| tests/ | unit tests of the stimulus and the checker |
-| signoff/ | the sign-off configuration, the locked limits and corners, the pending list |
+| tests/ | unit tests of the stimulus and the checker; tests/faults/ holds the planted faults, each a patch |
+| signoff/ | the configurations (sram32.toml, the macro; colslice.toml, the drawn slice), the locked limits and corners, the pending list |
 | docs/ | sizing, design notes and the design review |

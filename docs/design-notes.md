@@ -327,10 +327,19 @@ the whole width, so in the macro they still need a place under their own cells.
   bench gave 86 ps at ff and 182 ps at ss, and the patterns bench 112 ps at tt, 77 ps at ff and
   133 ps at sf (`pat2`); the wordline opens 28 ps later at ss than before, from the replica's
   load on WLEN and the larger gates on the internal clock.
-- **VDDP droops 42 mV at tt, 53 mV at ff and 33 mV at sf during reads** (same runs), against
-  30 mV. The peak comes 1.0 to 1.2 ns after CLK, while SAE rises and the output latches and
-  QI drivers switch; the droop at the CLK edge itself is 20 to 27 mV. VSSA rises 10.3, 15.6
-  and 8.2 mV, within its 20 mV. Open, for the header, the VDDP decap or the sense-time load.
+- **VDDP droops 42 mV at tt, 53 mV at ff and 33 mV at sf during reads** (same first runs),
+  against 30 mV; on the drawn slice with the race fix 35, 50 and 30 mV (`pat2`). VSSA rises 9.4,
+  13.9 and 7.5 mV, within its 20 mV. At ff the droop has two spikes about 0.3 ns wide: 29 mV as
+  PCHB rises, and 50 mV 0.4 ns after SAE, while the eight amplifiers' S and R inverters, output
+  latches and QI drivers switch together. Attempt 1, not adopted: the VDDP decap from 5 to
+  13 pF gave 45, 32 and 25 mV (`pat3`), so the decap is not what limits it. Scratch copies of
+  the access bench at ff (reads of 0xFF and 0x00 in turn, VDD - VDDP measured the same way; it
+  gave 44 mV where the patterns bench gave 45) with the header's and the decap's multipliers
+  varied: header 448 um 50 mV (5 pF) and 44 mV (13 pF); 896 um 27 and 25 mV; 1120 um 22 and
+  21 mV; 1344 um 18 mV (5 pF); 1792 um 13 mV (13 pF). The droop is the header's IR drop, so
+  the header is now 1120 um and the decap stays at 5 pF. Its leakage costs 0.07 uA in
+  retention: 0.742 against 0.671 uA at ff, with VDDP settling at 0.218 V against 0.144 V
+  (`signoff sim signoff/sram32.toml sleep --corner ff -j 1 --out build/signoff/sleep_ff2`).
 
 ## The drawn slice in the macro
 

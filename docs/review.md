@@ -12,7 +12,7 @@ cover them.
 | R1 | The sequencer clocked through retention costs about 2.4 uA a flop at ff, more than the whole power-down limit. | high | Power-down current is stated with CLK held. In RETAIN the sequencer gates its own clock off; PD falling reopens it. | sleep bench (CLK held after one more pulse). Not covered yet: idd with the clock running, and the sequencer's own bench (the sequencer bench, a later part). |
 | R2 | ISO moving a flop delay after CLK rise cuts an access accepted on the power-down edge. | high | ISO, SLEEP and FOOT change only at CLK fall, RDY and QCLR only at CLK rise. | retention bench: a write on the power-down edge, read back after the wake (row retained); a read on the power-down edge (row pd_edge_read). |
 | R3 | A one-cycle PD pulse goes through RETAIN and SETTLE and misses the wake limit. | medium | ISOLATE with PD already low returns to RUN. | Not covered yet: PD pulses in the sequencer bench. |
-| R4 | Header and footer sized only for the wake let VSSA rise and VDDP sag by hundreds of mV in a read. | high | Both switches sized for RUN first (VDDP droop 30 mV, VSSA rise 20 mV with a full row reading at ff). | patterns at every corner. Not covered yet: project rows of VSSA and VDDP bounce. |
+| R4 | Header and footer sized only for the wake let VSSA rise and VDDP sag by hundreds of mV in a read. | high | Both switches sized for RUN first (VDDP droop 30 mV, VSSA rise 20 mV with a full row reading at ff). | patterns bench at every corner: rows vssa_rise_mv and vddp_droop_mv. The first runs of those rows missed the droop (50 mV at ff); the header is now 1120 um (design notes). |
 | R5 | Input latches reopening before WLEN and WEN fall corrupt a word. | high | LCLK = CLK or WLEN or WEN, built from the real WLEN and WEN nets. | patterns, address and power benches move inputs at CLK + 0.3 ns with back-to-back writes to adjacent words. |
 | R6 | SAE blocked only by ISO fires in writes and deselected cycles. | high | SAE only in a selected read; the wordline cut-off acts in reads only. | patterns bench: a deselected cycle and a write between two reads with Q held (row q_held). |
 | R7 | The output latch wakes at random and Q shows stale data. | medium | The output latch is cleared by QCLR, so Q is 0 until the first read after a wake; wake_ns is timed on the Q bits that must rise, and any Q movement before that read fails the bench. | retention bench, both wakes; macro bench. |
