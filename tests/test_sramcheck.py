@@ -168,16 +168,18 @@ def test_collapsed_start_is_checked():
 M = np.linspace(0, 60, 60001)
 
 
+def pulse(rise, fall):
+    return ramp(M, rise, 0.2, 0, VDD) - ramp(M, fall, 0.2, 0, VDD)
+
+
 def margin_waves():
     """Two read cycles, CLK at 10 and 30 ns, with quiet sense nodes, data lines and rails."""
     w = {"time": M, "v(vdd)": np.full_like(M, VDD), "v(xcore.vddp)": np.full_like(M, VDD),
          "v(xcore.vssa)": np.zeros_like(M)}
     w["v(clk)"] = (ramp(M, 10.0, 0.1, 0, VDD) - ramp(M, 15.0, 0.1, 0, VDD)
                    + ramp(M, 30.0, 0.1, 0, VDD) - ramp(M, 35.0, 0.1, 0, VDD))
-    w["v(xcore.sae)"] = (ramp(M, 11.0, 0.2, 0, VDD) - ramp(M, 13.0, 0.2, 0, VDD)
-                         + ramp(M, 31.0, 0.2, 0, VDD) - ramp(M, 33.0, 0.2, 0, VDD))
-    w["v(xcore.pchb)"] = (ramp(M, 10.2, 0.2, 0, VDD) - ramp(M, 15.0, 0.2, 0, VDD)
-                          + ramp(M, 30.2, 0.2, 0, VDD) - ramp(M, 35.0, 0.2, 0, VDD))
+    w["v(xcore.sae)"] = pulse(11.0, 13.0) + pulse(31.0, 33.0)
+    w["v(xcore.pchb)"] = pulse(10.2, 15.0) + pulse(30.2, 35.0)
     for row in range(16):
         w[f"v(xcore.wl{row})"] = np.zeros_like(M)
     for bit in range(8):
@@ -253,7 +255,7 @@ def test_split_times_the_rise_of_sae_not_its_fall():
 
 def test_race_known_answer():
     w = margin_waves()
-    w["v(xcore.wl3)"] = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)
+    w["v(xcore.wl3)"] = pulse(10.5, 14.5)
     before, after = sc.race_margins(w, VDD)
     assert before == pytest.approx((10.52 - 10.38) * 1e3, abs=2)
     assert after == pytest.approx((15.02 - 14.68) * 1e3, abs=2)
@@ -261,8 +263,8 @@ def test_race_known_answer():
 
 def test_race_picks_the_least_row_in_either_order():
     w = margin_waves()
-    wide = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)       # 140 and 340 ps
-    tight = ramp(M, 30.43, 0.2, 0, VDD) - ramp(M, 34.7, 0.2, 0, VDD)    # 70 and 140 ps
+    wide = pulse(10.5, 14.5)       # 140 and 340 ps
+    tight = pulse(30.43, 34.7)    # 70 and 140 ps
     w["v(xcore.wl2)"], w["v(xcore.wl9)"] = wide, tight
     first = sc.race_margins(w, VDD)
     w["v(xcore.wl2)"], w["v(xcore.wl9)"] = tight, wide
@@ -274,17 +276,17 @@ def test_race_picks_the_least_row_in_either_order():
 
 def test_race_is_negative_when_the_edges_cross():
     w = margin_waves()
-    w["v(xcore.wl0)"] = ramp(M, 10.3, 0.2, 0, VDD) - ramp(M, 15.0, 0.2, 0, VDD)
+    w["v(xcore.wl0)"] = pulse(10.3, 15.0)
     before, after = sc.race_margins(w, VDD)
     assert before == pytest.approx((10.32 - 10.38) * 1e3, abs=2)
     assert after == pytest.approx((15.02 - 15.18) * 1e3, abs=2)
 
 
-def test_race_refuses_an_inverted_precharge_and_no_wordline():
+def test_race_refuses_an_inverted_precharge_and_no_pulse():
     w = margin_waves()
     with pytest.raises(sc.CheckError, match="no wordline"):
         sc.race_margins(w, VDD)
-    w["v(xcore.wl5)"] = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)
+    w["v(xcore.wl5)"] = pulse(10.5, 14.5)
     w["v(xcore.pchb)"] = VDD - w["v(xcore.pchb)"]
     with pytest.raises(sc.CheckError):
         sc.race_margins(w, VDD)
@@ -319,7 +321,7 @@ def test_margins_fail_on_a_missing_vector():
     for t0 in (10.0, 30.0):
         for bit in range(8):
             set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
-    w["v(xcore.wl1)"] = ramp(M, 10.5, 0.2, 0, VDD) - ramp(M, 14.5, 0.2, 0, VDD)
+    w["v(xcore.wl1)"] = pulse(10.5, 14.5)
     assert set(sc.margins(expect, w, VDD)) == {"split_mv", "dl_split_mv", "pchb_to_wl_ps",
                                                "wl_to_pchb_ps", "vssa_rise_mv",
                                                "vddp_droop_mv"}
