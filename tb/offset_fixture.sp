@@ -3,6 +3,7 @@
 .include ../ip/colslice.sp
 .param vin=0
 .option klu
+.option bypass=1
 
 * supplies
 vdd vdd_s 0 {vdd}

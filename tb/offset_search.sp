@@ -25,7 +25,7 @@ while pass le passes
     let step = 2
   end
   let ok = 1
-  while step lt 11
+  while step lt 8
     if step eq 0
       let x = lo
     else
@@ -89,7 +89,8 @@ while pass le passes
   if ok eq 0
     break
   end
-  * 9 halvings of 50 mV: 0.1 mV, against a sigma of about 4 mV
+  * 6 halvings of 50 mV: the midpoint of a 0.78 mV bracket, within 0.39 mV, against a
+  * sigma of about 3 mV
   let mid = 1000*(lo + hi)/2
   if pass eq 1
     let first = mid

@@ -67,6 +67,21 @@ their shares by about 85 and 110 CPU-minutes. Each ngspice time point costs abou
 the kit's BSIM4 devices (about 2,800 of them, 1,536 in the array), and the XSPICE bridges of the
 co-simulated sequencer hold ngspice's trtol at 1.
 
+## The drawn column slice
+
+![column slice](docs/colslice.png)
+
+`layout/colslice.py` draws one io's slice on klayout.db from a single device table: 16 cells on
+one bitline pair (one cell drawn and mirrored), the precharge and equalizer, its half of the
+column mux, the write driver and the sense amplifier, whose NMOS and PMOS pairs are
+common-centroid with dummies at the ends, and the output latch. It is 11.8 by 79.4 um
+(936.8 um2), two cell pitches wide, with the periphery in five tiers under the column and met3
+spines carrying the nets between tiers. `signoff run signoff/colslice.toml` checks it clean in
+Magic's and the kit's KLayout DRC, matched by netgen, and extracts its wiring capacitance; every
+colslice in the macro's benches is that extracted netlist, while the unselected column beside
+it stays a schematic load. The slice's own row writes and reads it through the timing block and
+the row decoder at every corner.
+
 ## Pins
 
 | pin | direction | function |
