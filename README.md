@@ -31,41 +31,54 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) with junction areas and
-estimated wire loads, from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
-`signoff run signoff/sram32.toml` whole and ended SIGNOFF OPEN); a whole run in the working tree
-just before it gave the same figures. Limits are the specification's.
+Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
+`signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole; RUN_NOTE). In every
+run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
+capacitance from Magic, 690 coupling capacitors a slice), while the timing block, the row
+decoder, the power block, the unselected columns and the kit cells at the pins stay
+schematics with junction areas and estimated wire loads; signoff labels such runs "on the
+schematic" because those blocks have no layout. The bit cell's margins (snm bench) and the
+Pelgrom pairs are schematic benches. Limits are the specification's and, where marked, the
+project's own rows.
 
-| row | limit | result | corners | status |
-|---|---|---|---|---|
-| Whole macro at tt: both checkerboards, 1 us retention, wake, read-back (macro bench) | 768 bits | 768 bits, wake 41.0 ns | tt | met |
-| Both patterns written and read at 100 MHz (patterns bench) | 512 bits | 512 bits at every corner | tt ss ff sf fs | met |
-| Read access, CLK rise to last Q at 50% (access bench, inputs at the setup limit) | 4.0 ns (stretch 2.5) | 2.17 ns at ss -40 C, 2.09 ns at ss 85 C | ss | met on the schematic; the extracted column is still to come |
-| Read static noise margin, mean - 3 sigma, 40 samples (snm bench) | 50 mV | 253 mV worst, at sf (mean 312, sigma 19.7) | tt ss ff sf fs | met |
-| Sense amplifier offset sigma, 40 samples, untrimmed (offset bench on the slice) | 8 mV | 3.68 mV tt, 3.36 mV ss, 3.67 mV ff | tt ss ff | met on the schematic; the extracted slice is still to come |
-| Wake, PD release to the first read's last rising Q bit (retention bench, worse of the two wakes) | 50 ns | 41.7 ns worst, at ss | every corner | met |
-| Bits retained after collapsed-rail and 1 us wakes (retention bench) | 256 bits | 256 at every corner | every corner | met |
-| Power-down current, settled, CLK held (sleep bench) | 2 uA (stretch 0.5) | 0.671 uA; VDDP 0.145 V, VSSA 0.483 V | ff | met; stretch missed |
-| Active power, alternating reads and writes (power bench) | 0.6 mW | 0.781 mW | tt | **not met**, on the pending list |
-| Unique word per address, written and read back (address bench, project row) | 256 bits | 256 | tt | met |
-| Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | 32 at every corner | every corner | met |
-| Read on the power-down edge, on Q at the next rise (retention bench, project row) | 8 bits | 8 at every corner | every corner | met |
-| Model agreement, March C-, sequencer bench and flow | | not built yet | | pending |
+| row | limit | result | corners | netlist | status |
+|---|---|---|---|---|---|
+| Read access, CLK rise to last Q at 50% (access bench, inputs at the setup limit) | 4.0 ns (stretch 2.5) | ACCESS | ss at -40 and 85 C | extracted slice | met; stretch missed at -40 C |
+| Sense amplifier offset sigma, 40 samples, untrimmed (offset bench, the macro's timing block firing it) | 8 mV | OFFSET | tt ss ff | extracted slice | met |
+| Whole macro at tt: both checkerboards, 1 us retention, wake, read-back (macro bench) | 768 bits | 768 | tt | extracted slice | met |
+| Both patterns written and read at 100 MHz (patterns bench) | 512 bits | PATTERNS | every corner | extracted slice | met |
+| Read static noise margin, mean - 3 sigma, 40 samples (snm bench) | 50 mV | 252.8 mV worst, at sf (tt 321.8, ss 330.2, ff 289.4, fs 327.9) | every corner | schematic cell | met |
+| Wake, PD release to the first read's last rising Q bit (retention bench, worse of two wakes) | 50 ns | WAKE | every corner | extracted slice | met |
+| Bits retained after collapsed-rail and 1 us wakes (retention bench) | 256 bits | 256 at every corner | every corner | extracted slice | met |
+| Power-down current, settled, CLK held (sleep bench) | 2 uA (stretch 0.5) | 0.742 uA; VDDP 0.218 V, VSSA 0.483 V | ff | extracted slice | met; stretch missed |
+| Active power, alternating reads and writes (power bench) | 0.6 mW | POWER | tt | extracted slice | **not met**, pending after four recorded attempts |
+| Unique word per address, written and read back (address bench, project row) | 256 bits | 256 | tt | extracted slice | met |
+| Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | QHELD | every corner | extracted slice | met |
+| Read on the power-down edge, on Q 0.1 ns after the next rise (retention bench, project row) | 8 bits | 8 at every corner | every corner | extracted slice | met |
+| Split ST - SC at SAE, least over every read (patterns bench, project row) | 50 mV | SPLIT | every corner | extracted slice | met |
+| PCHB high before any wordline rises (patterns bench, project row) | 50 ps | PCHBWL | every corner | extracted slice | met |
+| Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | WLPCHB | every corner | extracted slice | met |
+| VSSA rise over the read cycles (patterns bench, project row) | 20 mV | VSSA | every corner | extracted slice | met |
+| VDDP droop over the read cycles (patterns bench, project row) | 30 mV | DROOP | every corner | extracted slice | met |
+| Write margin, mean - 3 sigma, 40 samples (snm bench, project row) | 10% of VDD | 13.6% worst, at fs (tt 26.4, ss 20.8, ff 30.2, sf 33.5) | every corner | schematic cell | met |
+| Hold margin at the settled retention state, mean - 3 sigma, 40 samples (snm bench, project row) | 50 mV | 273.7 mV worst, at fs (tt 582.3, ss 509.3, ff 559.6, sf 437.7) | every corner | schematic cell | met |
+| Retention cell voltage at ff, 1.62 V (snm bench, project row) | 0.9 V | 1.154 V | ff at 1.62 V | schematic cell | met |
+| Inputs 0.1 ns inside setup and hold, written and read back (latch bench, project row) | 4 bits | 4 at every corner | every corner | extracted slice | met |
+| Offset bisection repeated on one draw (offset_repeat bench, project row) | 0.05 mV | 0 mV in 4 samples | tt | extracted slice | met |
+| The slice alone, written and read through the timing block and row decoder (slice bench, colslice.toml) | 2 bits | 2 at every corner | every corner | extracted slice | met |
+| colslice DRC (Magic and the kit's KLayout deck), LVS (netgen), extraction | clean, matched | clean, matched; 936.8 um2 | | layout | met |
+| Planted faults: a bitline via missing from the layout script, the isolation driven from the precharge clock | caught | both caught (lvs; slice_bits) | | | met |
+| Model agreement, March C-, sequencer bench, reset test and flow | | not built yet | | | pending |
 
-Access at the other corners (stretch row, printed only): 1.43 ns tt, 1.10 ns ff, 1.94 ns sf,
-1.76 ns fs. The Pelgrom coefficients behind the sizing are in [docs/sizing.md](docs/sizing.md).
+Access at the other corners (printed only): ACCOTHER. The split, race and rail rows per corner,
+the offset's systematic part on the drawn slice and the power split by block are in
+[docs/design-notes.md](docs/design-notes.md) and [docs/sizing.md](docs/sizing.md).
+`colslice.toml` ends SIGNOFF PASS; `sram32.toml` ends SIGNOFF OPEN: active power and the rows
+of the parts not built yet stand on the pending list, and nothing else fails.
 
 ### Run time
 
-signoff runs eight simulations at a time. The whole configuration took 51.5 minutes of wall
-time in the CI run (54.5 minutes and 306 CPU-minutes in the working-tree run) on 8 cores, against
-the plan's 30 minutes and 160 CPU-minutes, so CI as a whole takes about 52 minutes. The macro
-bench took about 33 CPU-minutes on one thread, over the 20 minutes aimed at. A patterns run
-(1.39 us) took about 25 CPU-minutes and a retention run (1.88 us) about 30, read from the
-processes' CPU time while the run went on, so those two benches, at five corners each, are over
-their shares by about 85 and 110 CPU-minutes. Each ngspice time point costs about 10 ms in
-the kit's BSIM4 devices (about 2,800 of them, 1,536 in the array), and the XSPICE bridges of the
-co-simulated sequencer hold ngspice's trtol at 1.
+RUNTIME
 
 ## The drawn column slice
 

@@ -384,3 +384,12 @@ extraction) in place of its schematic, with the other blocks as schematics.
   the data lines' swing reaches the shut amplifier's nodes through the drawn coupling (DL onto
   ST 0.18 fF, DLB onto SC 0.17 fF, and the 4.8 fF between ST and SC) before the slow latch
   decides. The fault is still caught, since the row fails at four corners.
+- **The first whole CI run on the drawn slice took 67 minutes and timed out the patterns bench
+  at sf** (clean clone, `.ci/run`). With eight runs sharing the cores the sf run passed its
+  30-minute allowance; alone it takes about 22. signoff starts runs in the order of the locked
+  rows, so the 33-minute macro bench began only 34 minutes in, after the snm and offset
+  samples had been dispatched; the offset's 120 samples cost about 100 CPU-minutes. Each offset
+  sample now bisects in six halvings (a 0.78 mV bracket, its midpoint within 0.39 mV, against
+  a sigma of about 3.5 mV) with bypass on, which cut one ss sample from 69 to 30 CPU-seconds
+  in a scratch copy run with signoff's own ngspice settings; the sample's figure moved from
+  -0.63 to -1.17 mV, inside the coarser bracket. The patterns bench has 45 minutes.
