@@ -43,23 +43,23 @@ project's own rows.
 
 | row | limit | result | corners | netlist | status |
 |---|---|---|---|---|---|
-| Read access, CLK rise to last Q at 50% (access bench, inputs at the setup limit) | 4.0 ns (stretch 2.5) | ACCESS | ss at -40 and 85 C | extracted slice | met; stretch missed at -40 C |
-| Sense amplifier offset sigma, 40 samples, untrimmed (offset bench, the macro's timing block firing it) | 8 mV | OFFSET | tt ss ff | extracted slice | met |
+| Read access, CLK rise to last Q at 50% (access bench, inputs at the setup limit) | 4.0 ns (stretch 2.5) | 2.570 ns at -40 C, 2.410 ns at 85 C | ss at -40 and 85 C | extracted slice | met; stretch missed at -40 C |
+| Sense amplifier offset sigma, 40 samples, untrimmed (offset bench, the macro's timing block firing it) | 8 mV | 3.90 mV tt, 3.56 mV ss, 4.11 mV ff; the drawn slice adds a systematic mean of +6.1, +0.9 and +13.3 mV | tt ss ff | extracted slice | met |
 | Whole macro at tt: both checkerboards, 1 us retention, wake, read-back (macro bench) | 768 bits | 768 | tt | extracted slice | met |
-| Both patterns written and read at 100 MHz (patterns bench) | 512 bits | PATTERNS | every corner | extracted slice | met |
+| Both patterns written and read at 100 MHz (patterns bench) | 512 bits | 512 at every corner | every corner | extracted slice | met |
 | Read static noise margin, mean - 3 sigma, 40 samples (snm bench) | 50 mV | 252.8 mV worst, at sf (tt 321.8, ss 330.2, ff 289.4, fs 327.9) | every corner | schematic cell | met |
-| Wake, PD release to the first read's last rising Q bit (retention bench, worse of two wakes) | 50 ns | WAKE | every corner | extracted slice | met |
+| Wake, PD release to the first read's last rising Q bit (retention bench, worse of two wakes) | 50 ns | 41.99 ns worst, at ss (tt 41.23, ff 40.88, sf 41.74, fs 41.61) | every corner | extracted slice | met |
 | Bits retained after collapsed-rail and 1 us wakes (retention bench) | 256 bits | 256 at every corner | every corner | extracted slice | met |
 | Power-down current, settled, CLK held (sleep bench) | 2 uA (stretch 0.5) | 0.742 uA; VDDP 0.218 V, VSSA 0.483 V | ff | extracted slice | met; stretch missed |
-| Active power, alternating reads and writes (power bench) | 0.6 mW | POWER | tt | extracted slice | **not met**, pending after four recorded attempts |
+| Active power, alternating reads and writes (power bench) | 0.6 mW | 0.711 mW | tt | extracted slice | **not met**, pending after four recorded attempts |
 | Unique word per address, written and read back (address bench, project row) | 256 bits | 256 | tt | extracted slice | met |
-| Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | QHELD | every corner | extracted slice | met |
+| Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | 32 at every corner | every corner | extracted slice | met |
 | Read on the power-down edge, on Q 0.1 ns after the next rise (retention bench, project row) | 8 bits | 8 at every corner | every corner | extracted slice | met |
-| Split ST - SC at SAE, least over every read (patterns bench, project row) | 50 mV | SPLIT | every corner | extracted slice | met |
-| PCHB high before any wordline rises (patterns bench, project row) | 50 ps | PCHBWL | every corner | extracted slice | met |
-| Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | WLPCHB | every corner | extracted slice | met |
-| VSSA rise over the read cycles (patterns bench, project row) | 20 mV | VSSA | every corner | extracted slice | met |
-| VDDP droop over the read cycles (patterns bench, project row) | 30 mV | DROOP | every corner | extracted slice | met |
+| Split ST - SC at SAE, least over every read (patterns bench, project row) | 50 mV | 56.9 mV worst, at fs (tt 86.1, ss 84.5, ff 95.1, sf 78.7); DL - DLB 99.8 mV at fs | every corner | extracted slice | met |
+| PCHB high before any wordline rises (patterns bench, project row) | 50 ps | 78.6 ps worst, at ff (tt 112.9, ss 169.4, sf 133.8, fs 155.2) | every corner | extracted slice | met |
+| Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | 161.1 ps worst, at ff (tt 229.2, ss 421.0, sf 368.5, fs 265.3) | every corner | extracted slice | met |
+| VSSA rise over the read cycles (patterns bench, project row) | 20 mV | 14.0 mV worst, at ff (tt 9.5, ss 6.4, sf 7.5, fs 7.3) | every corner | extracted slice | met |
+| VDDP droop over the read cycles (patterns bench, project row) | 30 mV | 21.8 mV worst, at ff (tt 16.0, ss 12.7, sf 14.0, fs 14.0) | every corner | extracted slice | met |
 | Write margin, mean - 3 sigma, 40 samples (snm bench, project row) | 10% of VDD | 13.6% worst, at fs (tt 26.4, ss 20.8, ff 30.2, sf 33.5) | every corner | schematic cell | met |
 | Hold margin at the settled retention state, mean - 3 sigma, 40 samples (snm bench, project row) | 50 mV | 273.7 mV worst, at fs (tt 582.3, ss 509.3, ff 559.6, sf 437.7) | every corner | schematic cell | met |
 | Retention cell voltage at ff, 1.62 V (snm bench, project row) | 0.9 V | 1.154 V | ff at 1.62 V | schematic cell | met |
@@ -70,7 +70,7 @@ project's own rows.
 | Planted faults: a bitline via missing from the layout script, the isolation driven from the precharge clock | caught | both caught (lvs; slice_bits) | | | met |
 | Model agreement, March C-, sequencer bench, reset test and flow | | not built yet | | | pending |
 
-Access at the other corners (printed only): ACCOTHER. The split, race and rail rows per corner,
+Access at the other corners (printed only): 1.666 ns tt, 1.274 ns ff, 2.316 ns sf, 2.021 ns fs. The split, race and rail rows per corner,
 the offset's systematic part on the drawn slice and the power split by block are in
 [docs/design-notes.md](docs/design-notes.md) and [docs/sizing.md](docs/sizing.md).
 `colslice.toml` ends SIGNOFF PASS; `sram32.toml` ends SIGNOFF OPEN: active power and the rows

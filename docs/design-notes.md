@@ -372,8 +372,9 @@ extraction) in place of its schematic, with the other blocks as schematics.
   The split by block is in docs/sizing.md; the row stays pending.
 - **A systematic offset of about +8 mV on the drawn slice** (offset bench at tt, 6 samples:
   4.7 to 11.7 mV, sigma 2.5 mV, `signoff sim signoff/sram32.toml offset --corner tt -j 2
-  --samples 6 --out build/signoff/off_tt`). The sigma row holds with room, but the mean eats
-  into the split. The extracted coupling onto the two latch nodes is unequal: SAE 0.32 fF onto
+  --samples 6 --out build/signoff/off_tt`). Over 40 samples in the clean-clone CI run of the
+  README the mean is +6.1 mV at tt, +0.9 mV at ss and +13.3 mV at ff, with sigmas of 3.90, 3.56
+  and 4.11 mV. The sigma row holds with room, but the mean eats into the split. The extracted coupling onto the two latch nodes is unequal: SAE 0.32 fF onto
   ST against 0.52 fF onto SC, LE 0.27 against 0.78 fF, S 0.94 against 0.45 fF, R 0.34 against
   0.97 fF and VSS 2.9 against 1.2 fF. SAE's rise alone kicks SC about 0.2 fF x 1.8 V / 25 fF,
   some 14 mV, just as the latch starts. Open, for the layout: the spines mirrored about the ST

@@ -63,6 +63,9 @@ L = 0.5 keeps the nfet size factors near 1.1; at L = 0.15 they triple the sigma.
 The offset bench (bisection on the column slice, 40 samples, schematic) gave a sigma of 3.68 mV at
 tt, 3.36 mV at ss and 3.67 mV at ff in the whole signoff run recorded in the README, below the
 5 mV estimated here: the overdrive ratio at the decision is lower than the rough 0.7 assumed.
+On the drawn slice, fired by the macro's own timing block with the load of eight amplifiers,
+the sigma is 3.90 mV at tt, 3.56 mV at ss and 4.11 mV at ff (40 samples each, the clean-clone CI
+run of the README), still under the estimate.
 
 ## Bit cell
 
@@ -133,7 +136,12 @@ slice 0 saved (schematic, reads of 0xFF and 0x00, values at SAE's 50% point).
 The fs corner was not run in these scratch copies. On the drawn slice the split is smaller: its
 amplifier's nodes carry 12.6 to 12.9 fF of drawn wiring, so ST and SC follow the data lines more
 slowly. The patterns bench gives the least over every read as the rows split_mv (ST - SC) and
-dl_split_mv (DL - DLB, printed beside it): 86 and 219 mV at tt, 94 and 251 mV at ff and 79 and
-376 mV at sf (`signoff sim signoff/sram32.toml patterns --corner tt,ff,sf -j 3 --out
-build/signoff/pat2`, drawn slice). Each keeps more than the 50 mV floor, at sf by 29 mV; the
-drawn slice's systematic offset of about 8 mV (design notes) comes out of that room.
+dl_split_mv (DL - DLB, printed beside it), from the clean-clone CI run of the README: 86.1 and
+220.8 mV at tt, 84.5 and 211.5 mV at ss, 95.1 and 252.4 mV at ff, 78.7 and 370.9 mV at sf, and
+56.9 and 99.8 mV at fs, where the data lines split least and the slow PMOS isolation passes
+the least of it. Each keeps more than the 50 mV floor, at fs by only 7 mV. The drawn slice's
+systematic offset (design notes: +6 mV at tt, +1 mV at ss, +13 mV at ff; fs was not run) comes
+out of that room: by the reckoning above, a cell four sigma weak at fs keeps about 28 mV, less
+than six sigma of offset (about 23 mV) with a systematic part of that size added. The split at
+fs is the first thing to recover when the sense timing is next touched, by a longer read
+wordline pulse at the slow-PMOS corners or a drawn amplifier with less wiring on ST and SC.
