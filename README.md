@@ -32,7 +32,7 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 ## Results
 
 Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
-`signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole; RUN_NOTE). In every
+`signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole, at commit 3e3e62c; only documents changed after it). In every
 run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
 capacitance from Magic, 690 coupling capacitors a slice), while the timing block, the row
 decoder, the power block, the unselected columns and the kit cells at the pins stay
@@ -78,7 +78,14 @@ of the parts not built yet stand on the pending list, and nothing else fails.
 
 ### Run time
 
-RUNTIME
+signoff runs eight simulations at a time. In that CI run `.ci/run` took 63.2 minutes on 8
+cores: `colslice.toml` 37 s of wall time and 2 CPU-minutes, `sram32.toml` 62 minutes 22 s and
+394 CPU-minutes. That is over the 60 minutes aimed at. signoff starts the runs in the order of
+the locked rows, so the 33-minute macro bench began only about 33 minutes in, after the five
+patterns runs (26 to 32 minutes each with eight runs sharing the cores), the 200 snm runs and
+the 120 offset samples had been dispatched; the macro bench's end is the run's end. The
+offset samples already cost half of what they did (design notes); what is left to cut lies in
+the patterns and offset benches that run ahead of the macro bench.
 
 ## The drawn column slice
 

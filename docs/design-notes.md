@@ -394,3 +394,7 @@ extraction) in place of its schematic, with the other blocks as schematics.
   a sigma of about 3.5 mV) with bypass on, which cut one ss sample from 69 to 30 CPU-seconds
   in a scratch copy run with signoff's own ngspice settings; the sample's figure moved from
   -0.63 to -1.17 mV, inside the coarser bracket. The patterns bench has 45 minutes.
+  The second clean-clone run passed in 63.2 minutes (`sram32.toml` 62 min 22 s, 394
+  CPU-minutes): the patterns runs took 26 to 32 minutes each while eight runs shared the cores,
+  and the macro bench still started about 33 minutes in. Still over the 60 minutes aimed at;
+  open.
