@@ -32,8 +32,8 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 ## Results
 
 Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
-`signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole, at commit 3e3e62c; only documents changed after it). In every
-run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
+`signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole, at commit 3e3e62c;
+only documents and the wording of the pending list changed after it). In every run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
 capacitance from Magic, 690 coupling capacitors a slice), while the timing block, the row
 decoder, the power block, the unselected columns and the kit cells at the pins stay
 schematics with junction areas and estimated wire loads; signoff labels such runs "on the
@@ -70,8 +70,8 @@ project's own rows.
 | Planted faults: a bitline via missing from the layout script, the isolation driven from the precharge clock | caught | both caught (lvs; slice_bits) | | | met |
 | Model agreement, March C-, sequencer bench, reset test and flow | | not built yet | | | pending |
 
-Access at the other corners (printed only): 1.666 ns tt, 1.274 ns ff, 2.316 ns sf, 2.021 ns fs. The split, race and rail rows per corner,
-the offset's systematic part on the drawn slice and the power split by block are in
+Access at the other corners (printed only): 1.666 ns tt, 1.274 ns ff, 2.316 ns sf, 2.021 ns
+fs. The split, race and rail rows per corner, the offset's systematic part on the drawn slice and the power split by block are in
 [docs/design-notes.md](docs/design-notes.md) and [docs/sizing.md](docs/sizing.md).
 `colslice.toml` ends SIGNOFF PASS; `sram32.toml` ends SIGNOFF OPEN: active power and the rows
 of the parts not built yet stand on the pending list, and nothing else fails.
