@@ -33,7 +33,7 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
 `signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole, at commit 3e3e62c;
-only documents and the wording of the pending list changed after it). In every run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
+only documents, the wording of the pending list and one unit test, tests/test_decks.py, changed after it; the unit tests pass here, 38 of 38). In every run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
 capacitance from Magic, 690 coupling capacitors a slice), while the timing block, the row
 decoder, the power block, the unselected columns and the kit cells at the pins stay
 schematics with junction areas and estimated wire loads; signoff labels such runs "on the
