@@ -49,9 +49,17 @@ core:
 	python3 $(ROOT)/ip/gen_core.py | cmp -s - $(ROOT)/ip/sram32x8_core.sp || \
 	    { echo "ip/sram32x8_core.sp differs from ip/gen_core.py's output"; exit 1; }
 
-# the whole macro at typical
+# the whole macro at typical, about 35 CPU-minutes; the deck's own progress lines are shown
+# as it goes
+RUN_OUT := build/signoff/run
+
 run: all
-	cd $(ROOT) && signoff sim signoff/sram32.toml macro --corner tt
+	@cd $(ROOT) && rm -rf $(RUN_OUT) && \
+	    { signoff sim signoff/sram32.toml macro --corner tt --out $(RUN_OUT) & pid=$$!; } && \
+	    shown=; while kill -0 $$pid 2>/dev/null; do \
+	        sleep 5; line=$$(grep -ah '^progress:' $(RUN_OUT)/spec/macro/tt/run.log 2>/dev/null | tail -1); \
+	        if [ -n "$$line" ] && [ "$$line" != "$$shown" ]; then echo "$$line"; shown=$$line; fi; \
+	    done; wait $$pid
 
 unit:
 	cd $(ROOT) && python3 -m pytest -q tests

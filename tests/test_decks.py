@@ -1,4 +1,4 @@
-"""The snm deck's retention devices stay at the power block's sizes."""
+"""Decks that copy a block or its names stay equal to it."""
 import re
 from pathlib import Path
 
@@ -37,3 +37,22 @@ def test_a_changed_multiplier_or_width_is_seen():
 def test_a_missing_device_fails():
     with pytest.raises(ValueError, match="xhdr"):
         sizes("* no header here\nxftr a b c d sky130_fd_pr__nfet_01v8 w=7 l=0.15 m=22\n", "xhdr")
+
+
+def saved_sense_nodes(deck):
+    """The slice sense nodes that a deck's save lines name."""
+    saved = " ".join(re.findall(r"^save\s+(.*)$", deck, re.M))
+    return {name for name in saved.split() if ".xslice" in name}
+
+
+def test_patterns_deck_saves_the_nodes_the_checker_reads():
+    import sys
+    sys.path.insert(0, str(ROOT / "tools"))
+    import sramcheck
+    wanted = {sramcheck.sense_node(bit, node) for bit in range(8) for node in ("st", "sc")}
+    deck = (ROOT / "tb/patterns.sp").read_text()
+    assert saved_sense_nodes(deck) == wanted
+    renamed = deck.replace("xsa_st", "xsa/st", 1)
+    assert saved_sense_nodes(renamed) != wanted
+    with pytest.raises(AssertionError):
+        assert saved_sense_nodes("save v(q0)\n") == wanted

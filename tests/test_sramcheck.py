@@ -124,6 +124,33 @@ def test_settled_current_and_a_moving_rail():
         sc.settled_current_ua(w, settle, rails)
 
 
+def test_settled_window_ends_where_the_clock_starts():
+    t = np.linspace(0, 100000, 20001)
+    i = np.where(t > 90000, -5e-6, -1e-6)                 # clock running after 90 us
+    w = {"time": t, "i(vdd)": i, "v(x.vddp)": np.zeros_like(t)}
+    settle = {"window_ns": 10000.0, "share": 0.02, "end_ns": 90000.0}
+    assert sc.settled_current_ua(w, settle, {"v(x.vddp)": 10.0}) == pytest.approx(1.0, rel=1e-3)
+    with pytest.raises(sc.CheckError, match="after the simulation"):
+        sc.settled_current_ua(w, settle | {"end_ns": 100001.0}, {})
+
+
+def test_clock_window_current_known_answer():
+    t = np.linspace(0, 200, 20001)
+    period = (t % 10.0) < 1.0                              # 1 ns of 6 uA every 10 ns cycle
+    w = {"time": t, "i(vdd)": np.where(period, -6e-6, -1e-6), "v(clk)": np.zeros_like(t),
+         "v(pd)": np.zeros_like(t)}
+    expect = {"period_ns": 10.0, "clock_window": {"from": 40.0, "to": 200.0},
+              "figures": {"idd_clock_ua": "clock_window"}}
+    out = sc.figures(expect, w, VDD)
+    assert out["idd_clock_ua"] == pytest.approx(1.5, rel=0.01)
+    expect["clock_window"] = {"from": 40.0, "to": 210.0}
+    with pytest.raises(sc.CheckError, match="outside"):
+        sc.figures(expect, w, VDD)
+    expect["clock_window"] = {"from": 40.0, "to": 40.0}
+    with pytest.raises(sc.CheckError, match="empty"):
+        sc.figures(expect, w, VDD)
+
+
 def test_missing_and_garbled_input(tmp_path):
     with pytest.raises(sc.CheckError, match="no waveform"):
         sc.load_waves(tmp_path / "none.txt")

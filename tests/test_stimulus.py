@@ -139,3 +139,18 @@ def test_power_reads_only_written_words():
     q.write(3, 0x5A)
     q.read(4, 0x5A, "power")
     assert memory_replay(q) == [q.rises[-1]]
+
+
+def test_sleep_settles_before_the_clock_runs():
+    p, figures = st.sleep()
+    held_from, held_to = p.clock_held[-1]
+    assert held_to - held_from == pytest.approx(st.SLEEP_HELD_NS)
+    assert p.settle["end_ns"] == pytest.approx(held_to)
+    running = [r for r in p.rises if r >= held_to]
+    assert len(running) == st.CLOCK_RUN_RISES
+    window = p.clock_window
+    assert window["from"] == pytest.approx(held_to + st.CLOCK_SKIP_RISES * st.PERIOD_NS)
+    assert window["to"] <= p.end_time()
+    # PD stays high through the running clock
+    assert p.state["pd"] == 1 and all(t < held_from for t, _ in p.events["pd"][1:])
+    assert figures == {"idd_ua": "settle", "idd_clock_ua": "clock_window"}

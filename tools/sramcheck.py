@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from slicenets import slice_net
+
 HIGH = 0.8      # share of the supply read as a 1
 LOW = 0.2       # and as a 0
 
@@ -160,28 +162,36 @@ def wake_times(waves, wakes, quiet, vdd, period):
     return times
 
 
-def average_power_mw(waves, window, vdd):
-    """Mean supply power over whole cycles; the VDD source's current flows into its + node."""
+def mean_current(waves, window):
+    """Mean supply current (A) over a window; the VDD source's current flows into its + node."""
     time = waves["time"]
     current = -vector(waves, "i(vdd)")
     if window["from"] < time[0] or window["to"] > time[-1]:
-        raise CheckError("power window lies outside the simulation")
+        raise CheckError("current window lies outside the simulation")
+    if window["to"] <= window["from"]:
+        raise CheckError("current window is empty")
     keep = (time >= window["from"]) & (time <= window["to"])
     t = np.concatenate(([window["from"]], time[keep], [window["to"]]))
     i = np.interp(t, time, current)
-    energy = np.trapezoid(i, t) * vdd        # A ns V
-    return energy / (window["to"] - window["from"]) * 1e3
+    return np.trapezoid(i, t) / (window["to"] - window["from"])
+
+
+def average_power_mw(waves, window, vdd):
+    """Mean supply power over whole cycles."""
+    return mean_current(waves, window) * vdd * 1e3
 
 
 def settled_current_ua(waves, settle, capacitance_pf):
     """Mean supply current over the last window, refused while a rail still moves:
     C dV/dt of each named rail must stay under `share` of the mean current (R11)."""
     time = waves["time"]
-    t_end = time[-1]
+    t_end = settle.get("end_ns", time[-1])
+    if t_end > time[-1]:
+        raise CheckError("settling window ends after the simulation")
     start = t_end - settle["window_ns"]
     if start <= time[0]:
         raise CheckError("simulation shorter than the settling window")
-    keep = time >= start
+    keep = (time >= start) & (time <= t_end)
     if keep.sum() < 4:
         raise CheckError("too few points in the settling window")
     t = time[keep]
@@ -213,8 +223,7 @@ def check_collapsed(waves, collapsed, vdd):
 
 # margins of the patterns bench
 def sense_node(bit, node):
-    """The amplifier's node in the drawn slice's flat extracted netlist (x1/n becomes x1_n)."""
-    return f"v(xcore.xslice{bit}.xsa_{node})"
+    return slice_net(bit, "xsa", node)
 
 
 def pulses(waves, name, level):
@@ -318,6 +327,8 @@ def figures(expect, waves, vdd, rails=None):
             out[name] = max(access_times(waves, expect["accesses"], vdd, period))
         elif how == "window":
             out[name] = average_power_mw(waves, expect["window"], vdd)
+        elif how == "clock_window":
+            out[name] = mean_current(waves, expect["clock_window"]) * 1e6
         elif how == "settle":
             out[name] = settled_current_ua(waves, expect["settle"], rails or {})
             for rail in rails or {}:

@@ -3,6 +3,8 @@ import json
 import sys
 from pathlib import Path
 
+from slicenets import slice_net
+
 PERIOD_NS = 10.0
 EDGE_NS = 0.1          # source edge; the kit buffers then give the pins their own edges
 HOLD_NS = 0.3          # inputs move this long after a rise
@@ -13,6 +15,12 @@ FIRST_RISE_NS = 10.0
 
 PINS = (["clk", "csb", "web", "pd", "rstb"] + [f"a{i}" for i in range(5)]
         + [f"d{i}" for i in range(8)])
+
+# sleep bench: CLK held until the rails settle (about 60 us at ff), then running for a
+# short window, its first rises left out of the average
+SLEEP_HELD_NS = 120000.0
+CLOCK_RUN_RISES = 20
+CLOCK_SKIP_RISES = 4
 
 # sequencer: reset into SETTLE, two counted rises, RDY at the second, ISO off at the next fall
 WAKE_IDLE_RISES = 3
@@ -44,6 +52,7 @@ class Program:
         self.accesses = None
         self.window = None
         self.settle = None
+        self.clock_window = None
         self.start_retained = False
         self.ic_lines = []
         self.collapsed = None
@@ -203,6 +212,7 @@ class Program:
         expect = {"bench": self.name, "period_ns": PERIOD_NS, "end_ns": self.end_time(),
                   "reads": self.reads, "wakes": self.wakes, "quiet": self.quiet,
                   "accesses": self.accesses, "window": self.window, "settle": self.settle,
+                  "clock_window": self.clock_window,
                   "start_retained": self.start_retained, "clock_held": self.clock_held,
                   "collapsed": self.collapsed,
                   "figures": figures}
@@ -216,10 +226,10 @@ COLLAPSED_LOW = ["v(xcore.vddp)", "v(xcore.bl0)", "v(xcore.blb15)", "v(xcore.dl0
 
 
 def cell_node(addr, bit, node):
-    """A cell's node; the drawn slice is its flat extracted netlist, where x1/n becomes x1_n."""
+    """A cell's node: column 0 of each bit is in the drawn slice, column 1 a schematic."""
     row, column = addr >> 1, addr & 1
     if column == 0:
-        return f"v(xcore.xslice{bit}.xcol_xc{row}_{node})"
+        return slice_net(bit, "xcol", f"xc{row}", node)
     return f"v(xcore.xcolumn{bit}.xc{row}.{node})"
 
 
@@ -370,10 +380,17 @@ def sleep():
     held_from = p.previous_rise() + PERIOD_NS / 2
     p.set_now(held_from + 1.0, csb=1, web=1, **{f"a{i}": 1 for i in range(5)},
               **{f"d{i}": 1 for i in range(8)})
-    p.clock_held.append((held_from, held_from + 120000.0))
-    p.time = held_from + 120000.0
-    p.settle = {"window_ns": 10000.0, "share": 0.02}
-    return p, {"idd_ua": "settle"}
+    settled = held_from + SLEEP_HELD_NS
+    p.clock_held.append((held_from, settled))
+    p.time = settled
+    p.settle = {"window_ns": 10000.0, "share": 0.02, "end_ns": settled}
+
+    # then CLK running with PD still high: the sequencer's gate holds its own clock
+    for _ in range(CLOCK_RUN_RISES):
+        p.rise()
+    p.clock_window = {"from": settled + CLOCK_SKIP_RISES * PERIOD_NS,
+                      "to": settled + CLOCK_RUN_RISES * PERIOD_NS}
+    return p, {"idd_ua": "settle", "idd_clock_ua": "clock_window"}
 
 
 BENCHES = {"macro": macro, "patterns": patterns, "retention": retention, "access": access,
