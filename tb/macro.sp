@@ -1,5 +1,8 @@
 * sram32x8 whole macro: both checkerboards over 32 words, 1 us retention, wake, every bit read back
 .include harness.sp
+* a functional bench: reltol 2e-3 takes a fifth fewer time points, and moved the patterns
+* bench's margins at tt by 1.4% at most
+.option reltol=2e-3
 .include ../build/stim/macro.sp
 .control
 set wr_singlescale

@@ -1,5 +1,8 @@
 * sram32x8 checkerboard and inverse written and read at 100 MHz, with Q held through a deselected cycle and a write
 .include harness.sp
+* a functional bench: reltol 2e-3 takes a fifth fewer time points, and moved the patterns
+* bench's margins at tt by 1.4% at most
+.option reltol=2e-3
 .include ../build/stim/patterns.sp
 .control
 set wr_singlescale
