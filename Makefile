@@ -16,7 +16,7 @@ SEQ_SRC := $(ROOT)/rtl/sram_seq.sv $(ROOT)/rtl/sram_seq_cosim.sv
 seq: $(SEQ_DIR)/sram_seq.so
 
 $(SEQ_DIR)/sram_seq.so: $(SEQ_SRC)
-	rm -rf $(SEQ_DIR)
+	rm -rf $(SEQ_DIR)/sram_seq_obj_dir $(SEQ_DIR)/sram_seq.v $@
 	mkdir -p $(SEQ_DIR)
 	ln -s $(ROOT)/rtl/sram_seq_cosim.sv $(SEQ_DIR)/sram_seq.v
 	cd $(SEQ_DIR) && ngspice -b vlnggen -- -sv -Wall -Wno-DECLFILENAME \
@@ -36,7 +36,7 @@ RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all stim core run test unit signoff
 
-all: seq stim core layout
+all: seq stim core layout seq-cells
 
 # bench stimulus and expected reads, generated from tools/stimulus.py
 stim: $(STIM)/macro.json
@@ -91,6 +91,34 @@ $(GDS)/colslice.gds: $(ROOT)/layout/colslice.py
 # the slice's plot in docs/, committed
 picture: $(GDS)/colslice.gds
 	$(KLAYOUT_PYTHON) $(ROOT)/layout/plot.py $< $(ROOT)/docs/colslice.png
+
+# ---------------------------------------------------------------- sequencer flow
+
+# The sequencer through the kit's OpenROAD flow, and its routed netlist as a subcircuit of kit
+# cells for the power benches. Fill and tap cells, which hold no devices, are left out.
+SEQ_FLOW := $(BUILD)/flow
+SEQ_CELLS := $(SEQ_DIR)/sram_seq_cells.sp
+SEQ_GATES := $(SEQ_DIR)/sram_seq_gates.v
+SEQ_RESULTS := $(SEQ_FLOW)/orfs/results/sky130hd/sram_seq/base
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: seq-cells
+
+seq-cells: $(SEQ_CELLS) $(SEQ_GATES)
+
+$(SEQ_CELLS): $(ROOT)/rtl/sram_seq.sv $(ROOT)/flow/config.mk $(ROOT)/flow/constraint.sdc \
+    $(ROOT)/flow/seq_flow.sh $(wildcard $(ROOT)/flow/*.tcl)
+	$(ROOT)/flow/seq_flow.sh $(SEQ_FLOW)
+	mkdir -p $(SEQ_DIR)
+	CELLS_ODB=$(SEQ_RESULTS)/6_final.odb CELLS_KIT_SPICE=$(KIT_SPICE) CELLS_OUT=$@.tmp \
+	    openroad -no_init -exit $(ROOT)/flow/cells.tcl
+	mv $@.tmp $@
+
+# the routed netlist under its own module name, for the reset test beside the RTL
+$(SEQ_GATES): $(SEQ_CELLS)
+	sed 's/^module sram_seq (/module sram_seq_gates (/' $(SEQ_RESULTS)/6_final.v > $@.tmp
+	grep -q '^module sram_seq_gates (' $@.tmp
+	mv $@.tmp $@
 
 # ---------------------------------------------------------------- crossings
 

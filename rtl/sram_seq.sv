@@ -34,18 +34,31 @@ module sram_seq #(
   state_t        state, next;
   logic [CW-1:0] cnt;
   logic          cnt_done;
-  logic          hold_l;
+  logic          clock_enable;
   logic          gclk;
+  logic          reset_sync_n;
 
-  // Clock gate: hold latched while CLK is low
+  // Clock gate: enable latched while CLK is low
+  assign clock_enable = !((state == RETAIN) && PD);
+
+`ifdef SYNTHESIS
+  // The kit's gate is the only cell on CLK, so a clock running through RETAIN costs its pin
+  // alone. The flow builds its clock tree from gclk, never ahead of this gate.
+  sky130_fd_sc_hd__dlclkp_1 u_clock_gate (
+    .CLK  (CLK),
+    .GATE (clock_enable),
+    .GCLK (gclk)
+  );
+`else
+  logic enable_latched;
+
   always_latch begin
-    if (!RSTB)
-      hold_l = 1'b0;
-    else if (!CLK)
-      hold_l = (state == RETAIN) && PD;
+    if (!CLK)
+      enable_latched = clock_enable;
   end
 
-  assign gclk = CLK & ~hold_l;
+  assign gclk = CLK & enable_latched;
+`endif
 
   // Next state
   assign cnt_done = (32'(cnt) + 1 >= N_SETTLE);
@@ -63,9 +76,19 @@ module sram_seq #(
     endcase
   end
 
+  // Reset release at the fall after RSTB rises
+  // RSTB asserts at once, but a release at the pin would race the rise at the registers behind
+  // the clock gate. Released at the fall, they leave reset half a cycle before their next rise.
+  always_ff @(negedge gclk or negedge RSTB) begin
+    if (!RSTB)
+      reset_sync_n <= 1'b0;
+    else
+      reset_sync_n <= 1'b1;
+  end
+
   // Rise: state, count, RDY, QCLR
-  always_ff @(posedge gclk or negedge RSTB) begin
-    if (!RSTB) begin
+  always_ff @(posedge gclk or negedge reset_sync_n) begin
+    if (!reset_sync_n) begin
       state <= SETTLE;
       cnt   <= '0;
       RDY   <= 1'b0;
@@ -94,14 +117,15 @@ module sram_seq #(
 `ifdef SEQ_START_RETAIN
   // Simulation only: start collapsed in RETAIN, no reset needed
   initial begin
-    state  = RETAIN;
-    cnt    = '0;
-    hold_l = 1'b1;
-    RDY    = 1'b0;
-    QCLR   = 1'b1;
-    ISO    = 1'b1;
-    SLEEP  = 1'b1;
-    FOOT   = 1'b0;
+    state          = RETAIN;
+    cnt            = '0;
+    enable_latched = 1'b0;
+    reset_sync_n   = 1'b1;
+    RDY            = 1'b0;
+    QCLR           = 1'b1;
+    ISO            = 1'b1;
+    SLEEP          = 1'b1;
+    FOOT           = 1'b0;
   end
 `endif
 
