@@ -111,3 +111,17 @@ crossings:
 	    signoff sim signoff/colslice.toml slice --corner $$1 --at vdd=$$2 \
 	        --at temp=$$3 -j 1 --out build/signoff/crossings/slice_$$1_$$2v_$$3c || status=1; \
 	done; exit $$status
+
+# ---------------------------------------------------------------- model
+
+MODEL_SRC := $(ROOT)/rtl/sram32x8_model.sv $(ROOT)/rtl/sram_seq.sv
+
+.PHONY: march
+
+# the model's March C- in Icarus with its typical defaults
+march: $(BUILD)/model/march.vvp
+	vvp -n $<
+
+$(BUILD)/model/march.vvp: $(ROOT)/model/march_tb.sv $(MODEL_SRC)
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -o $@ -s march_tb $^
