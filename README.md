@@ -31,7 +31,7 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
+Every figure below but the sequencer's comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
 `signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole, at commit 3e3e62c;
 only documents, the wording of the pending list and one unit test, tests/test_decks.py, changed after it; the unit tests pass here, 38 of 38). In every run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
 capacitance from Magic, 690 coupling capacitors a slice), while the timing block, the row
@@ -68,7 +68,17 @@ project's own rows.
 | The slice alone, written and read through the timing block and row decoder (slice bench, colslice.toml) | 2 bits | 2 at every corner | every corner | extracted slice | met |
 | colslice DRC (Magic and the kit's KLayout deck), LVS (netgen), extraction | clean, matched | clean, matched; 936.8 um2 | | layout | met |
 | Planted faults: a bitline via missing from the layout script, the isolation driven from the precharge clock | caught | both caught (lvs; slice_bits) | | | met |
-| Model agreement, March C-, sequencer bench, reset test and flow | | not built yet | | | pending |
+| Sequencer outputs unknown after reset (seq bench, Icarus) | 0 outputs | 0 | | RTL and routed gates | met |
+| Sequencer bench around the timed model (seq bench, Icarus) | 0 failed checks | 1: the model drops Q at QCLR's rise, within the 0.1 ns that a read on the PD edge keeps Q | | timed model and RTL | **not met**, pending |
+| Sequencer setup and hold slack, 5% derate (seq_flow bench, OpenROAD) | 0 ns | setup 0.052 ns, hold 0.079 ns at slow; 0.354 and 0.174 ns at fast | slow and fast Liberty | routed | met |
+| Sequencer routing: detailed-route DRC and antenna violations (seq_flow bench) | 0 | 0 | | routed | met |
+| Model agreement and March C- | | not built yet | | | pending |
+
+The sequencer's rows come from `signoff sim` runs of the seq and seq_flow benches
+(build/signoff/seq_bench and seq_flow), not from that CI run. Routed through the kit's OpenROAD
+flow, the sequencer meets timing with the 5% derate at both Liberty corners, each timed alone:
+0.052 ns of setup slack and 0.079 ns of hold slack at the slow corner and 0.354 and 0.174 ns at
+the fast one, with no routing violation.
 
 Access at the other corners (printed only): 1.666 ns tt, 1.274 ns ff, 2.316 ns sf, 2.021 ns
 fs. The split, race and rail rows per corner, the offset's systematic part on the drawn slice and the power split by block are in
@@ -122,12 +132,15 @@ complete high pulse, and may then be held low for the whole retention. To wake, 
 sequencer restarts at the next CLK rise, settles for two counted cycles and raises RDY. The first
 access is accepted at the rise after RDY rose, so the first read's data appears about 41 ns after
 PD falls (retention bench, every corner). A read or write accepted on the edge that samples PD
-completes, and a read's data stays on Q until at least 0.1 ns after the next CLK rise.
+completes, and a read's data stays on Q until at least 0.1 ns after the next CLK rise. RSTB
+acts at once when it falls; its release takes effect at the next CLK fall, and RDY rises at the
+second rise after that.
 
 ## Using the project
 
-The project needs the kit under `$PDK_ROOT` (sky130A), ngspice with d_cosim, Verilator, Magic
-and netgen, Python 3 with NumPy and pytest, KLayout's Python module, and `signoff`, the installed sign-off command that runs every bench at
+The project needs the kit under `$PDK_ROOT` (sky130A), ngspice with d_cosim, Verilator, Icarus
+Verilog, Magic and netgen, the kit's OpenROAD flow (ORFS under `$FLOW_HOME`, with OpenROAD and
+Yosys), Python 3 with NumPy and pytest, KLayout's Python module, and `signoff`, the installed sign-off command that runs every bench at
 its corners and judges each figure against the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on the pending list
 (`signoff/pending`, printed by the test command).
@@ -136,7 +149,9 @@ its corners and judges each figure against the specification. Only a run whose l
     make test    # the unit tests, then `signoff run` on each configuration in signoff/
 
 `make` alone builds the sequencer's co-simulation library, the bench stimulus, the checked core
-netlist and the slice's layout (`build/gds/colslice.gds`) from source. `make picture` redraws
+netlist and the slice's layout (`build/gds/colslice.gds`) from source, and runs the sequencer
+through the OpenROAD flow (`build/flow`), writing its routed netlist as a subcircuit of kit
+cells (`build/seq/sram_seq_cells.sp`). `make picture` redraws
 [docs/colslice.png](docs/colslice.png) from it, and `make crossings` runs each block's shortest
 bench at the corner crossings once, outside CI ([docs/corner-crossings.md](docs/corner-crossings.md)).
 
@@ -147,8 +162,9 @@ bench at the corner crossings once, outside CI ([docs/corner-crossings.md](docs/
 | ip/ | the analog blocks, one SPICE subcircuit a file; `gen_core.py` types out the top level |
 | layout/ | `colslice.py`, the column slice drawn on klayout.db from one device table; `plot.py`, its picture |
 | rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
-| tb/ | ngspice benches and the harness that drives the macro's pins |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, the script, timing at each corner and the netlist of kit cells |
+| tb/ | ngspice benches and the harness that drives the macro's pins; the sequencer's reset test and bench in SystemVerilog |
 | tools/ | bench stimulus and the checker that turns waveforms into figures |
-| tests/ | unit tests of the stimulus and the checker; tests/faults/ holds the planted faults, each a patch |
+| tests/ | unit tests of the stimulus, the checker and the flow's figures; tests/faults/ holds the planted faults, each a patch |
 | signoff/ | the configurations (sram32.toml, the macro; colslice.toml, the drawn slice), the locked limits and corners, the pending list |
 | docs/ | sizing, design notes and the design review |

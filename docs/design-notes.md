@@ -398,3 +398,100 @@ extraction) in place of its schematic, with the other blocks as schematics.
   CPU-minutes): the patterns runs took 26 to 32 minutes each while eight runs shared the cores,
   and the macro bench still started about 33 minutes in. Still over the 60 minutes aimed at;
   open.
+
+## Sequencer: flow, reset test and bench
+
+The sequencer goes through the kit's stock OpenROAD flow (ORFS, sky130hd) by `flow/seq_flow.sh`
+with `flow/config.mk` and `flow/constraint.sdc`. The flow repairs at both Liberty corners
+(ss_100C_1v60 and ff_n40C_1v95). Each corner is then timed alone in its own OpenROAD session,
+on parasitics extracted from the routed block with the kit's maximum or minimum RC rules, with
+a 5% early and late derate on cells and nets. The constraint gives PD the pins' 0.5 ns setup
+and 0.3 ns hold and 50 ps of clock uncertainty, drives the inputs from a kit buf_2, loads each
+output with 10 fF and leaves 2 ns of the next cycle to the core's mode drivers, so ISO, SLEEP
+and FOOT are half-cycle paths from the fall. `signoff sim signoff/sram32.toml seq_flow --corner
+tt -j 1 --out build/signoff/seq_flow` took 65 s of wall time and about 1.5 CPU-minutes with
+NUM_CORES = 4; the same run under `make seq-cells` gave the same figures and netlist.
+
+| corner | setup slack | hold slack | worst setup path | worst hold path |
+|---|---|---|---|---|
+| slow, max RC | 0.052 ns | 0.079 ns | PD to state[0] | PD to RDY |
+| fast, min RC | 0.354 ns | 0.174 ns | PD to the clock gate's enable | PD to RDY |
+
+Detailed routing left no DRC marker and check_antennas no violating net. The routed block has
+32 cells with devices: the clock gate, nine registers, 15 gates, one tie cell, five output
+buffers and PD's register buffer.
+
+- **A running CLK reached seven clock buffers in retention.** On the first flow run the
+  latch-and-AND gate of the RTL got a two-level tree ahead of its AND and a five-buffer chain
+  ahead of its latch, all on CLK, the
+  latch's reset pulled RSTB into the clock path, and the gated clock was a NAND output with an
+  inverter at each register. The gate is now the kit's dlclkp_1, instantiated under SYNTHESIS
+  (the simulators keep the latch and the AND), so CLK reaches one cell pin. The tree is built
+  from gclk alone (`CTS_ARGS = -clk_nets gclk`) and the larger gates are on the don't-use list.
+- **RSTB's release failed removal at the registers by 1.13 ns at slow.** The registers see CLK
+  0.5 to 0.8 ns after the pin and dfrtp_1 needs 0.72 ns of removal at ss, so a release 0.3 ns
+  after a rise at the pin, as the benches apply it, races that same rise at the registers. The
+  count register, whose D differs from its reset value, could then leave reset on either of two
+  rises. RSTB now resets a falling-edge register, reset_sync_n, which releases the rising-edge
+  registers at the fall after RSTB rises, half a cycle ahead of their next rise. The
+  falling-edge mode registers stay on RSTB because their D equals their reset value until the
+  second rise after the release. The constraint treats RSTB as asynchronous with a 2 ns bound.
+  With the release 0.3 ns after a rise, RDY still rises at the second rise.
+- **PD missed the clock gate's setup by 0.17 ns at slow**, with 100 ps of clock uncertainty. The
+  gate samples PD through one NAND at the pin's own clock edge, and PD's net also carried the
+  next-state logic (29 fF). The resizer neither split that net nor repaired the registers' hold,
+  both of which hang on it. The uncertainty is now 50 ps, for the source clock's jitter, since
+  the block is timed on propagated clocks after routing. A
+  hook after global placement (`flow/pd_fanout.tcl`) puts the registers' loads behind one
+  buffer, so the gate sees PD through the NAND alone. PD rising reaches the gate only in RETAIN,
+  where every register holds D equal to Q, so a late gate or a runt pulse there changes
+  nothing. That direction is a false path to the enable; the wake, PD falling, stays timed
+  (0.131 ns at slow).
+- **The stock tree left PD 9 ps of setup at the registers.** CTS put three clkbuf_4 and a
+  bufinv_8 balancing load behind the gate for eleven clock pins, 0.77 ns of latency at slow, and
+  the registers' window for PD moved that much after the pin's. `flow/post_cts.tcl` takes the
+  tree out again and repairs on the gate's own net (latency 0.46 to 0.51 ns at slow), which
+  gives the slacks above, and the tree no longer switches every cycle in RUN. Note that
+  `remove_buffers` takes out every buffer in the design when none of its arguments matches: given
+  the names as one Tcl list, it once removed the output buffers too.
+
+`make seq-cells` writes the routed netlist as `build/seq/sram_seq_cells.sp` (flow/cells.tcl),
+with every cell's VPWR and VPB on VDD and VGND and VNB on VSS and the 130 fill and tap cells
+left out. A scratch deck outside the project ran that subcircuit from kit buffers through
+reset, power-down with CLK running and a wake, at tt, 1.8 V, 27 C: RDY rose 0.59 ns after the
+second rise after the release and after the third after PD fell, SLEEP and FOOT moved 0.6 ns
+after their falls, and the gated clock stayed under 2 mV through RETAIN. The sequencer drew
+0.75 uA through RETAIN with CLK running at tt. At ff, 1.98 V, 85 C it drew 0.94 uA with CLK
+running and 0.044 uA with CLK held low.
+
+### Reset test and bench
+
+The command bench `seq` (`tb/seq_bench.sh`) runs two Icarus simulations. The reset test
+(`tb/sram_seq_reset_tb.sv`) holds the RTL and the routed gates (`build/seq/sram_seq_gates.v`, on
+the kit's functional Verilog models with 1 ps register delays) side by side from power-up:
+RSTB falls with CLK held low, then CLK runs for two rises in reset and eight cycles after the
+release, and every output of either netlist that is ever X or Z counts once. The bench
+(`tb/sram_seq_tb.sv`) drives the timed model and reads its sequencer's ISO, SLEEP, FOOT and
+QCLR by hierarchy, with the RTL alone beside it on the same pins. The model sets its own
+sequencer's settle count, so the RTL alone holds the count that the synthesised and
+co-simulated sequencer takes. After every rise RDY and QCLR must match the mode that the case
+expects, and ISO, SLEEP and FOOT must match it after the following fall; any of them moving at
+the other edge outside reset is a failure too.
+
+| case | checks |
+|---|---|
+| reset from power-up, and with PD high | outputs at their reset levels at once; RDY at the second rise after the release; with PD high, SETTLE goes straight to RETAIN |
+| settle count | RDY at the second rise after SETTLE begins, typed into the bench as 2 |
+| one-cycle PD pulses, twice | ISOLATE for one cycle and back to RUN; SLEEP never rises |
+| read and write on the PD edge | the read's word at the strobe and still 0.05 ns after the next rise; the write is read back after a wake |
+| CLK running through RETAIN | no rise passes either sequencer's clock gate in six rises; Q stays 0 |
+| PD released in RETAIN for one cycle, raised again in SETTLE | SETTLE, then RETAIN again, and the next wake counts afresh |
+| read and write on the rise where RDY rises | both ignored: Q stays 0, the word keeps its value; the read on the next rise is accepted |
+| CLK held low through RETAIN, PD released while held | nothing moves until the first rise; the wake counts from it; the word is retained |
+
+`signoff sim signoff/sram32.toml seq --corner tt -j 1 --out build/signoff/seq_bench` printed
+unknown_after_reset = 0 and failures = 1. The one failure is the model's: it drops Q at QCLR's
+rise, 0.05 ns after the rise that follows a read on the PD edge, where the pins give that read's
+word until at least 0.1 ns after that rise. The RTL alone passes every check. With the planted
+settle count of 0 applied to a copy of the tree, the same command printed failures = 16, all
+from the RTL alone, because the model passes its own count of 2 to its sequencer.

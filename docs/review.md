@@ -9,9 +9,9 @@ cover them.
 
 | id | failing case | severity | fix | test or run that shows it |
 |---|---|---|---|---|
-| R1 | The sequencer clocked through retention costs about 2.4 uA a flop at ff, more than the whole power-down limit. | high | Power-down current is stated with CLK held. In RETAIN the sequencer gates its own clock off; PD falling reopens it. | sleep bench (CLK held after one more pulse). Not covered yet: idd with the clock running, and the sequencer's own bench (the sequencer bench, a later part). |
+| R1 | The sequencer clocked through retention costs about 2.4 uA a flop at ff, more than the whole power-down limit. | high | Power-down current is stated with CLK held. In RETAIN the sequencer gates its own clock off; PD falling reopens it. | sleep bench (CLK held after one more pulse); seq bench (no rise passes the clock gate through RETAIN with CLK running). Not covered yet: idd with the clock running in a transistor bench. |
 | R2 | ISO moving a flop delay after CLK rise cuts an access accepted on the power-down edge. | high | ISO, SLEEP and FOOT change only at CLK fall, RDY and QCLR only at CLK rise. | retention bench: a write on the power-down edge, read back after the wake (row retained); a read on the power-down edge (row pd_edge_read). |
-| R3 | A one-cycle PD pulse goes through RETAIN and SETTLE and misses the wake limit. | medium | ISOLATE with PD already low returns to RUN. | Not covered yet: PD pulses in the sequencer bench. |
+| R3 | A one-cycle PD pulse goes through RETAIN and SETTLE and misses the wake limit. | medium | ISOLATE with PD already low returns to RUN. | seq bench (one-cycle PD pulses). |
 | R4 | Header and footer sized only for the wake let VSSA rise and VDDP sag by hundreds of mV in a read. | high | Both switches sized for RUN first (VDDP droop 30 mV, VSSA rise 20 mV with a full row reading at ff). | patterns bench at every corner: rows vssa_rise_mv and vddp_droop_mv. The first runs of those rows missed the droop (50 mV at ff); the header is now 1120 um (design notes). |
 | R5 | Input latches reopening before WLEN and WEN fall corrupt a word. | high | LCLK = CLK or WLEN or WEN, built from the real WLEN and WEN nets. | patterns, address and power benches move inputs at CLK + 0.3 ns with back-to-back writes to adjacent words. |
 | R6 | SAE blocked only by ISO fires in writes and deselected cycles. | high | SAE only in a selected read; the wordline cut-off acts in reads only. | patterns bench: a deselected cycle and a write between two reads with Q held (row q_held). |
