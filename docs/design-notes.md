@@ -455,6 +455,11 @@ buffers and PD's register buffer.
   `remove_buffers` takes out every buffer in the design when none of its arguments matches: given
   the names as one Tcl list, it once removed the output buffers too.
 
+After the clock gate and the reset release changed, the co-simulation library was rebuilt
+(`make seq`) and the retention bench rerun at tt (`signoff sim signoff/sram32.toml retention
+--corner tt -j 1 --out build/signoff/seq_ret`, 15 minutes): 256 bits retained, wake 41.23 ns,
+8 bits of the read on the PD edge, as before the change.
+
 `make seq-cells` writes the routed netlist as `build/seq/sram_seq_cells.sp` (flow/cells.tcl),
 with every cell's VPWR and VPB on VDD and VGND and VNB on VSS and the 130 fill and tap cells
 left out. A scratch deck outside the project ran that subcircuit from kit buffers through
