@@ -1,7 +1,7 @@
 # PD's register loads behind one buffer, after global placement
 # The clock gate must see PD through its enable gate alone to meet the pin's 0.5 ns setup, and
-# the registers behind the tree need delay on their own branch for the pin's 0.3 ns hold. The
-# resizer does neither while both share the pin's net.
+# the registers, which see CLK later through the gate, may need delay on their own branch for
+# the pin's 0.3 ns hold. The resizer does neither while both share the pin's net.
 set enable_gate [get_full_name [get_cells -of_objects \
   [get_pins -of_objects [get_nets clock_enable] -filter "direction == output"]]]
 set register_loads {}
