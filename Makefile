@@ -111,3 +111,40 @@ crossings:
 	    signoff sim signoff/colslice.toml slice --corner $$1 --at vdd=$$2 \
 	        --at temp=$$3 -j 1 --out build/signoff/crossings/slice_$$1_$$2v_$$3c || status=1; \
 	done; exit $$status
+
+# ---------------------------------------------------------------- datasheet
+
+# Sweeps behind the datasheet's curves, run once outside CI: access over temperature and
+# supply at ss and tt, power-down current over temperature at ff and tt, and the nominal
+# cell's butterfly at tt. Each takes two cores at most.
+CURVES := $(BUILD)/signoff
+SWEEP_TEMPS := -40,27,85
+SWEEP_VDDS := 1.62,1.8,1.98
+
+# the offset histograms read the samples of a whole signoff run of sram32.toml
+SIGNOFF_RUN ?= $(BUILD)/signoff/sram32
+
+.PHONY: curves plots datasheet
+
+curves: all
+	@cd $(ROOT) && status=0; \
+	for corner in ss tt; do \
+	    signoff sim signoff/sram32.toml access --corner $$corner --at temp=$(SWEEP_TEMPS) \
+	        --at vdd=$(SWEEP_VDDS) -j 2 --out $(CURVES)/curves_access_$$corner || status=1; \
+	done; \
+	for corner in ff tt; do \
+	    signoff sim signoff/sram32.toml sleep --corner $$corner --at temp=$(SWEEP_TEMPS) -j 2 \
+	        --out $(CURVES)/curves_sleep_$$corner || status=1; \
+	done; \
+	signoff sim signoff/sram32.toml snm --corner tt --samples 0 --at vdd=1.8 -j 1 \
+	    --out $(CURVES)/curves_snm_tt || status=1; \
+	exit $$status
+
+plots:
+	python3 $(ROOT)/tools/plots.py $(CURVES) $(SIGNOFF_RUN) $(ROOT)/docs
+
+# results table of docs/datasheet.md from the last whole run, named by RUN
+datasheet:
+	@test -n "$(RUN)" || { echo 'name the run: make datasheet RUN="clean-clone CI run of commit abc1234"'; exit 1; }
+	python3 $(ROOT)/tools/datasheet.py "$(RUN)" --sram32 $(BUILD)/signoff/sram32 \
+	    --colslice $(BUILD)/signoff/colslice

@@ -74,6 +74,8 @@ xlgb3 vddr 0 vssr 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xlgq3 vdd 0 vddr 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let vs = v(vdd)
 let vret = v(vssr)
@@ -132,6 +134,12 @@ foreach state 1 2 3
   end
   if $state eq 1
     echo "rsnm_mv = $&snm"
+
+    * read butterfly, both curves as Q and QB
+    wrdata butterfly_a.txt v(q) v(qb_a)
+    setplot $pb
+    wrdata butterfly_b.txt v(q_b) v(qb)
+    setplot $pa
   end
   if $state eq 2
     echo "hsnm_mv = $&snm"
