@@ -1,0 +1,251 @@
+# sram32x8 datasheet
+
+sram32x8 is a 32-word by 8-bit synchronous SRAM hard macro for a SKY130 microcontroller, built
+at transistor level on sky130A's nfet_01v8 and pfet_01v8. It runs at 100 MHz from 1.62 to
+1.98 V and from -40 to 85 C. The array is 16 rows of 16 6T cells with a 2:1 column mux, read
+through a latch-type sense amplifier a bit. In its retention state a PMOS header cuts power to
+the periphery and a diode-connected NMOS footer raises the array's ground, so the macro keeps
+its data on under a microampere even at the fast, hot corner. A sequencer on the always-on
+supply isolates the periphery, powers it down, wakes it and counts a settle back to ready.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; the array, the sequencer and the mode drivers are on VDD |
+| CLK | in | up to 100 MHz; the high phase accesses, the low phase precharges |
+| CSB | in | chip select, active low, captured at CLK rise |
+| WEB | in | write enable, active low, captured at CLK rise |
+| A[4:0] | in | word address: A[4:1] selects the row, A0 the column of the 2:1 mux |
+| D[7:0] | in | write data, captured at CLK rise |
+| Q[7:0] | out | read data, held until the next read; 0 in retention and until the first read after a wake |
+| PD | in | power-down request, sampled at CLK rise |
+| RSTB | in | sequencer reset, asserted low, asynchronous |
+| RDY | out | high while accesses are accepted |
+
+Every input enters the periphery's supply on a gate, so a high pin cannot back-power the
+periphery in retention. In the benches the inputs are driven by sky130_fd_sc_hd buffers and
+each Q bit drives a sky130_fd_sc_hd__inv_1 and 20 fF of wire.
+
+## Read and write timing
+
+A, D, CSB and WEB are captured at the CLK rise. In a read the wordline opens at the rise, the
+sense amplifier fires from a delay chain and the output latch takes the bit while CLK is high.
+In a write the wordline stays open for the whole high phase. Both bitlines of every column are
+precharged while CLK is low. A cycle with CSB high or a write leaves Q at the last read's data.
+Every figure here was measured with a 10 ns period at 50% duty.
+
+```
+                      |<-tsu->|<-th->|
+A CSB WEB D   XXXXXXXX|    valid     |XXXXXXXXXXXXXXXXXXXX|    valid     |XXXXXXXXXXXXXXXX
+CLK           ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+                              |<-tacc->|                          |<tqh>|
+Q             XXXXXXXXXXXXXXXXXXXXXXXXX|        read data               |XXXXXXXXXXXXXXXXX
+```
+
+| parameter | symbol | min | max | unit |
+|---|---|---|---|---|
+| CLK period | tcyc | 10 | | ns |
+| input setup to CLK rise | tsu | 0.5 | | ns |
+| input hold after CLK rise | th | 0.3 | | ns |
+| CLK rise to the last Q bit at 50% | tacc | | 4.0 | ns |
+| Q held after the next CLK rise | tqh | 0.1 | | ns |
+
+The access time limit is the specification's, at ss, 1.62 V, -40 and 85 C; the worst measured
+is 2.57 ns at -40 C (results below). The latch bench moves every input 0.1 ns inside the setup
+and hold times and reads the words back at every corner.
+
+## Power modes
+
+| mode | RDY | ISO | SLEEP | FOOT | QCLR | what the core does |
+|---|---|---|---|---|---|---|
+| RUN | 1 | 0 | 0 | 1 | 0 | accepts reads and writes |
+| ISOLATE | 0 | 1 | 0 | 1 | 0 | wordlines clamped low, precharge on, sense and write blocked, Q keeps the last read |
+| RETAIN | 0 | 1 | 1 | 0 | 1 | header off (VDDP collapses), footer switch off, VSSA held up by the diode, output latch cleared and Q at 0 |
+| SETTLE | 0 | 1 | 0 | 1 | 1 | header and footer switch on, VDDP and the bitlines recover for two counted cycles, Q at 0 |
+
+RDY and QCLR change at the CLK rise, while ISO, SLEEP and FOOT change only at the CLK fall. An
+access accepted at any rise therefore completes before the mode moves.
+
+```
+CLK    ‾‾‾‾\___/‾‾‾\___/‾‾‾\______ .. _________/‾‾‾\___/‾‾‾\___/‾‾‾\___/‾‾‾\___
+PD     ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ .. ‾‾‾\_____________________________________
+RDY    ‾‾‾‾‾‾‾‾‾\_________________ .. __________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ISO    _____________/‾‾‾‾‾‾‾‾‾‾‾‾‾ .. ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
+QCLR   _________________/‾‾‾‾‾‾‾‾‾ .. ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________
+SLEEP  _____________________/‾‾‾‾‾ .. ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
+FOOT   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____ .. ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+mode   |RUN     |ISOLATE|RETAIN                 |SETTLE         |RUN
+                                                                        ^ first access
+```
+
+To enter retention, PD is raised before a CLK rise. RDY falls at that rise and ISO at the next
+fall. CLK must then give one more complete high pulse, which moves the sequencer to RETAIN and
+turns the header off at its fall; after that, CLK may be held low for the whole retention. To
+wake, PD is lowered and CLK runs again. The next CLK rise starts SETTLE, whose fall turns the header and footer
+back on, and RDY rises two rises later. The first access is accepted at the rise after RDY
+rose, and its data is on Q about 41 ns after PD fell (wake_ns, every corner, against 50 ns).
+A read or write accepted on the edge that samples PD completes, and a read's data stays on Q
+until at least 0.1 ns after the next rise. PD raised again during SETTLE returns the macro to
+RETAIN. With PD already low in ISOLATE, the next rise returns to RUN.
+
+Power-down current is stated with CLK held low after that last pulse. In RETAIN the sequencer
+gates its own clock off, but a running CLK still toggles the pin's first gate, and that figure
+has not been measured.
+
+## Curves
+
+Each plot below comes from the run named under it. The access and power-down sweeps and the
+butterfly were run with the commands of `make curves`, on the circuits and benches of commit
+3e3e62c with only the butterfly's output added to the snm bench. `make plots` draws every PNG
+but the slice's from those run folders and from the offset samples of a whole signoff run.
+
+### Access time
+
+![access time against temperature and supply](access.png)
+
+Access time, CLK rise to the last Q bit at 50%, from the access bench (extracted slice, other
+blocks schematic) at ss and tt, each at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V. Runs
+`build/signoff/curves_access_ss` and `build/signoff/curves_access_tt`. The supply sets access
+far more than the temperature does. At 1.62 V the macro is slowest cold (2.57 ns at ss, -40 C,
+against 2.41 ns at 85 C), while at 1.98 V it is slowest hot (1.60 to 1.68 ns at ss). Every
+point meets 4.0 ns, and only ss at 1.62 V, -40 C misses the 2.5 ns stretch (2.47 ns at 27 C).
+
+### Power-down current
+
+![power-down current against temperature](pd_current.png)
+
+Supply current in RETAIN with CLK held, from the sleep bench (extracted slice, other blocks
+schematic) at ff, 1.98 V and tt, 1.8 V, each at -40, 27 and 85 C. Runs
+`build/signoff/curves_sleep_ff` and `build/signoff/curves_sleep_tt`. Only ff at 85 C settled
+within the bench's 120 us and gave a figure, 0.742 uA, the same as in the CI run. At the five
+other points the leakage that discharges VDDP is so small that VDDP was still falling at the
+end, and the bench's settling rule refused a figure. Those points are
+drawn open at the mean current of the last 10 us (0.0016 to 0.10 uA) and are not figures. They
+only show that away from the fast, hot corner the current is lower by a factor of 7 or more.
+
+### Sense amplifier offset
+
+![sense amplifier offset samples against the Pelgrom prediction](offset.png)
+
+Input offset of 40 mismatch samples at each of tt, ss and ff, from the offset bench (extracted
+slice, fired by the macro's timing block), in the clean-clone CI run of commit 3e3e62c. The
+red curve is a normal distribution with the sigma that the Pelgrom relations predict for the
+amplifier's pairs (Mismatch-driven sizing, section Sense amplifier), centred on each corner's
+measured mean. The measured sigmas fall below the prediction, which the sizing notes put down to
+an overdrive ratio at the decision lower than the 0.7 assumed there. The means are systematic and come from the drawn
+slice's unequal coupling onto the two latch nodes (Design notes, the drawn slice in the macro).
+
+### Read butterfly
+
+![read butterfly of the bit cell](butterfly.png)
+
+Transfer curves of the two halves of the bit cell with the wordline and both bitlines high,
+from the snm bench (schematic cell) at tt, 1.8 V without mismatch. Run
+`build/signoff/curves_snm_tt`. The nominal cell's read margin is 417 mV, the side of the
+largest square between the curves. With mismatch the row's mean minus three sigma is 321.8 mV
+at tt and 252.8 mV at sf, its worst corner.
+
+### Column slice
+
+![column slice layout](colslice.png)
+
+The drawn column slice, 11.8 by 79.4 um, redrawn by `make picture` from the layout script.
+
+## Results
+
+Each row of the macro's and the slice's sign-off configurations is listed below. The source
+column names what the bench simulated. In the macro's benches every colslice is the drawn
+slice's extracted netlist (wiring capacitance only), while the timing block, the row decoder,
+the power block and the unselected columns stay schematics with junction areas and estimated
+wire loads; signoff reports such runs as "on the schematic" because those blocks have no
+layout. The run column names the bench folder under that configuration's signoff output.
+
+<!-- results: generated by tools/datasheet.py from signoff's output, do not edit by hand -->
+
+Every figure below is from the clean-clone CI run of commit 3e3e62c.
+
+| row | what is measured | limit | figure, worst of each corner | source | run | status |
+|---|---|---|---|---|---|---|
+| access_ns | Read access time, clock edge to latched data, extracted column (transistors) | at most 4 ns | ss (-40 C) 2.57, ss (85 C) 2.41 ns | extracted slice | sram32 spec/access | met |
+| patterns | Checkerboard and inverse checkerboard written and read over all 32 words at 100 MHz: bits read correctly, of 512 (transistors) | at least 512 bits | tt 512, ss 512, ff 512, sf 512, fs 512 bits | extracted slice | sram32 spec/patterns | met |
+| rsnm_mv | Read static noise margin of the bit cell, mean minus three sigma, worst corner (schematic), 40 samples | at least 50 mV | tt 321.8, ss 330.2, ff 289.4, sf 252.8, fs 327.9 mV | schematic cell | sram32 spec/snm | met |
+| sa_offset_mv | Sense amplifier input offset, sigma, untrimmed, extracted column, 40 samples | at most 8 mV | tt 3.898, ss 3.558, ff 4.115 mV | extracted slice | sram32 spec/offset | met |
+| wake_ns | Power-down release to first valid read, at 100 MHz (transistors and co-simulated sequencer) | at most 50 ns | tt 41.23, ss 41.99, ff 40.88, sf 41.74, fs 41.61 ns | extracted slice | sram32 spec/retention | met |
+| retained | Bits read back correctly after 1 us of retention and a wake, of 256 (transistors and co-simulated sequencer) | at least 256 bits | tt 256, ss 256, ff 256, sf 256, fs 256 bits | extracted slice | sram32 spec/retention | met |
+| pd_current_ua | Power-down current, settled retention state (transistors) | at most 2 uA | ff 0.7417 uA | extracted slice | sram32 spec/sleep | met |
+| active_mw | Active power, alternating reads and writes at 100 MHz (transistors) | at most 0.6 mW | tt 0.7108 mW | extracted slice | sram32 spec/power | missed |
+| macro_tt | Whole macro at typical: both patterns, 1 us retention, wake, every bit read back: bits correct, of 768 (transistors and co-simulated sequencer) | at least 768 bits | tt 768 bits | extracted slice | sram32 spec/macro | met |
+| model_agreement_pct | Model access time against the transistors' (model) | at most 10 % | not measured | model |  | not measured |
+| march | Full March C- on the timed model at 100 MHz: word reads as expected, of 160 (model) | at least 160 reads | not measured | model |  | not measured |
+| seq_bench | Sequencer self-checking bench around the model: failed checks (logic) | at most 0 checks | not measured | logic |  | not measured |
+| seq_reset | Sequencer outputs unknown after reset, in Icarus (logic) | at most 0 outputs | not measured | logic |  | not measured |
+| seq_setup_slow_ns | Sequencer setup slack, slow corner, 5% derate (routed) | at least 0 ns | not measured | routed logic |  | not measured |
+| seq_hold_slow_ns | Sequencer hold slack, slow corner, 5% derate (routed) | at least 0 ns | not measured | routed logic |  | not measured |
+| seq_setup_fast_ns | Sequencer setup slack, fast corner, 5% derate (routed) | at least 0 ns | not measured | routed logic |  | not measured |
+| seq_hold_fast_ns | Sequencer hold slack, fast corner, 5% derate (routed) | at least 0 ns | not measured | routed logic |  | not measured |
+| seq_derate_pct | Timing derate applied in the sequencer's slack figures | at least 5 % | not measured | routed logic |  | not measured |
+| seq_route | Sequencer routed with no violation: detailed-route DRC and antenna violations | at most 0 violations | not measured | routed logic |  | not measured |
+| access_stretch_ns | Read access time, stretch (transistors, extracted column) | at most 2.5 ns (stretch) | ss (-40 C) 2.57, ss (85 C) 2.41 ns | extracted slice | sram32 spec/access | missed (stretch) |
+| pd_current_stretch_ua | Power-down current, stretch (transistors) | at most 0.5 uA (stretch) | ff 0.7417 uA | extracted slice | sram32 spec/sleep | missed (stretch) |
+| address_tt | Unique word {~A[2:0], A[4:0]} written to all 32 words and read back: bits correct, of 256 (transistors) | at least 256 bits | tt 256 bits | extracted slice | sram32 spec/address | met |
+| q_held | Q held through a deselected cycle and a write between two reads, and both reads: bits correct, of 32 (transistors) | at least 32 bits | tt 32, ss 32, ff 32, sf 32, fs 32 bits | extracted slice | sram32 spec/patterns | met |
+| pd_edge_read | A read accepted on the power-down edge, on Q at the next CLK rise: bits correct, of 8 (transistors) | at least 8 bits | tt 8, ss 8, ff 8, sf 8, fs 8 bits | extracted slice | sram32 spec/retention | met |
+| access_corners_ns | Read access time at the corners the specification does not name (transistors, extracted column) | at most 4 ns (stretch) | tt 1.666, ff 1.274, sf 2.316, fs 2.021 ns | extracted slice | sram32 spec/access | met (stretch) |
+| pelgrom_n_0p42x0p15_mv | sigma(dVth) of an nfet_01v8 pair, 0.42/0.15 (bit cell pass gate), 40 samples | at most 98 mV (stretch) | tt 92.64 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_n_0p84x0p15_mv | sigma(dVth) of an nfet_01v8 pair, 0.84/0.15 (bit cell pull-down), 40 samples | at most 43 mV (stretch) | tt 35.05 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_n_4p0x0p5_mv | sigma(dVth) of an nfet_01v8 pair, 4/0.5 (half a sense amplifier side), 40 samples | at most 4.95 mV (stretch) | tt 4.219 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_n_1p0x1p0_mv | sigma(dVth) of an nfet_01v8 pair, 1/1, 40 samples | at most 8 mV (stretch) | tt 6.645 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_n_4p0x4p0_mv | sigma(dVth) of an nfet_01v8 pair, 4/4, 40 samples | at most 1.54 mV (stretch) | tt 1.105 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_p_0p42x0p15_mv | sigma(dVth) of a pfet_01v8 pair, 0.42/0.15 (bit cell pull-up), 40 samples | at most 41.2 mV (stretch) | tt 25.6 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_p_4p0x1p0_mv | sigma(dVth) of a pfet_01v8 pair, 4/1, 40 samples | at most 5.18 mV (stretch) | tt 3.721 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_p_4p0x0p5_mv | sigma(dVth) of a pfet_01v8 pair, 4/0.5 (sense amplifier PMOS side), 40 samples | at most 7.32 mV (stretch) | tt 6 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_p_1p0x1p0_mv | sigma(dVth) of a pfet_01v8 pair, 1/1, 40 samples | at most 10.35 mV (stretch) | tt 8.858 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| pelgrom_p_4p0x4p0_mv | sigma(dVth) of a pfet_01v8 pair, 4/4, 40 samples | at most 2.59 mV (stretch) | tt 1.838 mV | schematic devices | sram32 spec/pelgrom | met (stretch) |
+| offset_repeat_mv | A second bisection of the same sample lands on the same offset (the mismatch draw is kept across alterparam and reset), 4 samples | at most 0.05 mV | tt #1 0, tt #2 0, tt #3 0, tt #4 0 mV | extracted slice | sram32 spec/offset_repeat | met |
+| split_mv | Split at SAE's 50% rise as the amplifier sees it, ST - SC toward the expected bit, least over every read and bit (transistors, extracted column) | at least 50 mV | tt 86.08, ss 84.47, ff 95.15, sf 78.72, fs 56.93 mV | extracted slice | sram32 spec/patterns | met |
+| pchb_to_wl_ps | Precharge off before any wordline opens: WL's 10% rise less PCHB's 90% rise, least over every cycle and row (transistors, extracted column) | at least 50 ps | tt 112.9, ss 169.4, ff 78.59, sf 133.8, fs 155.2 ps | extracted slice | sram32 spec/patterns | met |
+| wl_to_pchb_ps | Every wordline shut before precharge returns: PCHB's 90% fall less WL's 10% fall, least over every cycle and row (transistors, extracted column) | at least 50 ps | tt 229.2, ss 421, ff 161.1, sf 368.5, fs 265.3 ps | extracted slice | sram32 spec/patterns | met |
+| vssa_rise_mv | VSSA's peak above VSS over the read cycles, full rows read (transistors, extracted column) | at most 20 mV | tt 9.495, ss 6.427, ff 14.03, sf 7.523, fs 7.323 mV | extracted slice | sram32 spec/patterns | met |
+| vddp_droop_mv | VDDP's greatest drop below VDD over the read cycles, full rows read (transistors, extracted column) | at most 30 mV | tt 16.01, ss 12.73, ff 21.82, sf 14.02, fs 13.98 mV | extracted slice | sram32 spec/patterns | met |
+| write_margin_pct | Write margin of the bit cell, the bitline level that flips it with the wordline high, worse side, as a share of VDD, mean minus three sigma (schematic), 40 samples | at least 10 % | tt 26.38, ss 20.78, ff 30.2, sf 33.46, fs 13.59 % | schematic cell | sram32 spec/snm | met |
+| retention_hsnm_mv | Hold margin of the bit cell at the settled retention state of its corner (VSSA from the array's leakage), mean minus three sigma (schematic), 40 samples | at least 50 mV | tt 582.3, ss 509.3, ff 559.6, sf 437.7, fs 273.7 mV | schematic cell | sram32 spec/snm | met |
+| retention_cell_v | Retention cell voltage VDD - VSSA, settled, at the fast corner with the lowest supply (schematic) | at least 0.9 V | ff (1.62 V) 1.154 V | schematic cell | sram32 spec/snm | met |
+| latch_bits | Inputs 0.1 ns inside setup and hold, inverted outside them: four words written and read back on one slice, bits correct, of 4 (transistors) | at least 4 bits | tt 4, ss 4, ff 4, sf 4, fs 4 bits | extracted slice | sram32 spec/latch | met |
+| slice_bits | The drawn slice at nominal timing, write 1, read, write 0, read: bits correct, of 2 (transistors, extracted slice) | at least 2 bits | tt 2, ss 2, ff 2, sf 2, fs 2 bits | extracted slice | colslice spec/slice | met |
+
+| configuration | verdict | checks run |
+|---|---|---|
+| sram32.toml | OPEN | spec open |
+| colslice.toml | PASS | drc pass, lvs pass, pex pass, spec pass, faults pass |
+
+<!-- end of the results generated by tools/datasheet.py -->
+
+## Limits and open items
+
+Every row that was measured is met but active power, which is 0.711 mW at tt against 0.6 mW
+after four recorded attempts. The access stretch of 2.5 ns is missed at ss, -40 C (2.57 ns),
+and the power-down stretch of 0.5 uA at ff (0.742 uA).
+
+The following were not checked, or only in part:
+
+- The timed real-number model, its March C- run and its agreement with the transistors are not
+  built, so those rows show as not measured.
+- The sequencer runs as co-simulated RTL. Its self-checking bench (one-cycle PD pulses, a
+  release in ISOLATE and in SETTLE), its reset test in Icarus and its OpenROAD flow are not
+  built, and its kit cells' leakage and clock load are not in the power figures.
+- Power-down current with CLK running through retention has no figure. With CLK held, the
+  sleep bench settles within its 120 us only at ff, 85 C, so the current at lower leakage is
+  known only as an unsettled mean (Curves, power-down current).
+- Only the column slice is drawn. The rest of the macro has no layout: its blocks carry
+  estimated wire loads, and the runs across the eight slices are estimated from the slice's
+  pitch. The extraction is capacitance only, with no wire resistance.
+- Mismatch is simulated in the bit cell's margins, the offset bench and the Pelgrom pairs, not
+  in the macro benches: access, split and wake are nominal figures at each corner.
+- The drawn slice's sense amplifier has a systematic offset of +6.1, +0.9 and +13.3 mV at tt, ss
+  and ff, and at fs it was not run. It eats into the split at SAE, which is least at fs
+  (56.9 mV against a 50 mV floor).
+- Each sigma rests on 40 samples and can read about 11% off at one sigma.
+- The planted isolation fault is caught at four corners of the slice's row but passes at ss,
+  where coupling carries the data lines' swing into the isolated amplifier.
+- The corner crossings were run once outside CI for the snm, latch and slice benches only.
