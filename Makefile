@@ -116,7 +116,8 @@ crossings:
 
 # Sweeps behind the datasheet's curves, run once outside CI: access over temperature and
 # supply at ss and tt, power-down current over temperature at ff and tt, and the nominal
-# cell's butterfly at tt. Each takes two cores at most.
+# cell's butterfly at tt. Each takes two cores at most. Where the sleep bench's settling rule
+# refuses a figure the target ends non-zero, and the plots draw those runs as not settled.
 CURVES := $(BUILD)/signoff
 SWEEP_TEMPS := -40,27,85
 SWEEP_VDDS := 1.62,1.8,1.98
