@@ -1,5 +1,5 @@
 * sram32x8 active power, alternating reads and writes at 100 MHz
-.include harness.sp
+.include harness_cells.sp
 .include ../build/stim/power.sp
 .control
 set wr_singlescale

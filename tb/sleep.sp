@@ -1,5 +1,5 @@
 * sram32x8 power-down current, CLK held, inputs high, settled retention state
-.include harness.sp
+.include harness_cells.sp
 .include ../build/stim/sleep.sp
 .control
 set wr_singlescale
