@@ -1,8 +1,5 @@
 * sram32x8 retention: wake from collapsed rails, a read on the power-down edge, then 1 us with CLK held and a wake
 .include harness.sp
-* a functional bench: reltol 2e-3 takes a fifth fewer time points, and moved the patterns
-* bench's margins at tt by 1.4% at most
-.option reltol=2e-3
 .include ../build/stim/retention.sp
 .control
 set wr_singlescale
