@@ -9,7 +9,7 @@ cover them.
 
 | id | failing case | severity | fix | test or run that shows it |
 |---|---|---|---|---|
-| R1 | The sequencer clocked through retention costs about 2.4 uA a flop at ff, more than the whole power-down limit. | high | Power-down current is stated with CLK held. In RETAIN the sequencer gates its own clock off; PD falling reopens it. | sleep bench (CLK held after one more pulse); seq bench (no rise passes the clock gate through RETAIN with CLK running). Not covered yet: idd with the clock running in a transistor bench. |
+| R1 | The sequencer clocked through retention costs about 2.4 uA a flop at ff, more than the whole power-down limit. | high | Power-down current is stated with CLK held. In RETAIN the sequencer gates its own clock off; PD falling reopens it. | sleep bench, with the sequencer as the routed netlist of kit cells: CLK held after one more pulse, then 20 cycles of CLK running in RETAIN (project row pd_clock_running_ua, a stretch row at ff); seq bench (no rise passes the clock gate through RETAIN with CLK running). |
 | R2 | ISO moving a flop delay after CLK rise cuts an access accepted on the power-down edge. | high | ISO, SLEEP and FOOT change only at CLK fall, RDY and QCLR only at CLK rise. | retention bench: a write on the power-down edge, read back after the wake (row retained); a read on the power-down edge (row pd_edge_read). |
 | R3 | A one-cycle PD pulse goes through RETAIN and SETTLE and misses the wake limit. | medium | ISOLATE with PD already low returns to RUN. | seq bench (one-cycle PD pulses). |
 | R4 | Header and footer sized only for the wake let VSSA rise and VDDP sag by hundreds of mV in a read. | high | Both switches sized for RUN first (VDDP droop 30 mV, VSSA rise 20 mV with a full row reading at ff). | patterns bench at every corner: rows vssa_rise_mv and vddp_droop_mv. The first runs of those rows missed the droop (50 mV at ff); the header is now 1120 um (design notes). |
@@ -57,8 +57,8 @@ block, the drawn slice) was read against the specification and the landed netlis
 
 | id | failing case | severity | fix | test or run that shows it |
 |---|---|---|---|---|
-| D1 | A power-down row with CLK running fails by design: a kit-cell clock gate alone costs about 1.6 uA at ff and 100 MHz. | medium | The running-clock figure will be a stretch row, with the first gate on CLK kept small. | Not covered yet: it needs the sequencer as kit cells (pending, idd-clock-running). |
-| D2 | CI cannot hold 60 minutes if every new check is a whole-macro run. | medium | The latch and slice benches run on the timing block, the row decoder and one slice; the offset bench bisects once a sample; bypass is on; the planted circuit fault reruns the slice's short row. | CI's printed wall and CPU minutes for each configuration. |
+| D1 | A power-down row with CLK running fails by design: a kit-cell clock gate alone costs about 1.6 uA at ff and 100 MHz. | medium | The running-clock figure is a stretch row (pd_clock_running_ua, 2 uA at ff). The routed sequencer has the kit's smallest clock gate (dlclkp_1) as the only cell on CLK, with no clock-tree buffer ahead of it. | sleep bench at ff with the routed sequencer as kit cells (idd_clock_ua); the seq_flow bench's netlist. |
+| D2 | CI cannot hold 60 minutes if every new check is a whole-macro run. | medium | The latch and slice benches run on the timing block, the row decoder and one slice; the offset bench bisects once a sample; bypass is on; the model's transistor read is two cycles from .ic; the planted faults rerun the slice's short row, the model bench and the sequencer bench; the patterns, macro and address benches run at reltol 2e-3. | CI's printed wall and CPU minutes for each configuration. |
 | D3 | The 0.54 mW budget is out of reach with the first three levers alone. | high | The budget is set from the fair pattern's measured figure and lists the sequencer's clock. All the levers were tried but the self-timed write wordline cut-off, which cannot save the half-selected bitlines' charge at tt (they reach 0.02 V 0.35 ns after the wordline opens, sooner than a write at sf completes). active_mw stays pending with its analysis. | power bench; budget table in docs/sizing.md; design notes, attempts at missed limits. |
 | D4 | A bitline split overstates what the amplifier sees behind the mux and the isolation device. | high | The split row measures ST - SC at SAE, with DL - DLB printed beside it. | patterns bench, every corner (split_mv, dl_split_mv). |
 | D5 | An isolation fault on the wrong phase only slows the read and can pass. | medium | The planted fault drives RDWB from the PCHB driver's input, so the isolation is open only while PCHB is low and the amplifier never sees its data lines during a read. Scratch runs of the slice's row with the patch applied missed at tt, ff, sf and fs and passed at ss, where the data lines' swing reaches the closed amplifier through coupling. | tests/faults/sa_isolation_on_pchb.patch, run by `signoff run signoff/colslice.toml` against slice_bits. |
