@@ -3,17 +3,17 @@
 `timescale 1ns / 1ps
 
 module march_tb #(
-  parameter real T_CLK_WLEN_NS  = 0.30,
-  parameter real T_WORDLINE_NS  = 0.25,
-  parameter real T_SPLIT_NS     = 0.55,
-  parameter real T_SENSE_NS     = 0.35,
-  parameter real T_OUTPUT_NS    = 0.20,
-  parameter real T_CLEAR_NS     = 0.20,
-  parameter real T_RESTORE_NS   = 8.0,
-  parameter real I_ARRAY_UA     = 0.05,
-  parameter real I_HEADER_UA    = 0.01,
-  parameter real I_DRIVERS_UA   = 0.01,
-  parameter real I_SEQUENCER_UA = 0.01
+  parameter real T_CLK_WLEN_NS  = 0.225,
+  parameter real T_WORDLINE_NS  = 0.211,
+  parameter real T_SPLIT_NS     = 0.500,
+  parameter real T_SENSE_NS     = 0.506,
+  parameter real T_OUTPUT_NS    = 0.249,
+  parameter real T_CLEAR_NS     = 0.429,
+  parameter real T_RESTORE_NS   = 6.93,
+  parameter real I_ARRAY_UA     = 2.45e-3,
+  parameter real I_HEADER_UA    = 2.87e-4,
+  parameter real I_DRIVERS_UA   = 2.7e-6,
+  parameter real I_SEQUENCER_UA = 1.1e-5
 );
 
   localparam real PERIOD_NS = 10.0;
@@ -136,16 +136,14 @@ module march_tb #(
     for (int w = 0; w < WORDS; w++) march_read(w, ZERO);
   endtask
 
-  // power-down, then PD released just after a rise, the worst case; reads from the rise after
-  // RDY until one gives valid data
+  // power-down: RETAIN from the second rise, three cycles in it, then PD released just after a
+  // rise, the worst case; reads from the rise after RDY until one gives valid data
   task automatic power_cycle();
     logic ok;
     int   tries;
     write(KEPT_ADDR, KEPT);
     PD = 1'b1;
-    idle();
-    idle();
-    repeat (3) idle();
+    repeat (5) idle();
     PD = 1'b0;
     wait_ready();
     tries = 0;
@@ -183,7 +181,7 @@ module march_tb #(
       $display("no wake measured");
       errors++;
     end
-    $display("pd_ua = %0.6f", dut.pd_ua);
+    $display("pd_ua = %g", dut.pd_ua);
     if (q_delay_ns < 0.0 || q_delay_ns > dut.access_ns + 1.0e-3
         || q_delay_ns < dut.access_ns - 1.0e-3) begin
       $display("Q moved %0.4f ns after the rise, against an access of %0.4f ns",

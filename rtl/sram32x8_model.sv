@@ -11,25 +11,25 @@
 
 module sram32x8_model #(
   // read path, ns
-  parameter real T_CLK_WLEN_NS  = 0.30,   // CLK pin to WLEN
-  parameter real T_WORDLINE_NS  = 0.25,   // WLEN to the wordline
-  parameter real T_SPLIT_NS     = 0.55,   // wordline to SAE, the bitline split
-  parameter real T_SENSE_NS     = 0.35,   // SAE to the output latch (QI)
-  parameter real T_OUTPUT_NS    = 0.20,   // QI to the Q pin
-  parameter real T_CLEAR_NS     = 0.20,   // QCLR to Q low
+  parameter real T_CLK_WLEN_NS  = 0.225,    // CLK pin to WLEN
+  parameter real T_WORDLINE_NS  = 0.211,    // WLEN to the wordline
+  parameter real T_SPLIT_NS     = 0.500,    // wordline to SAE, the bitline split
+  parameter real T_SENSE_NS     = 0.506,    // SAE to the output latch (QI)
+  parameter real T_OUTPUT_NS    = 0.249,    // QI to the Q pin
+  parameter real T_CLEAR_NS     = 0.429,    // QCLR to Q low
 
   // input window, ns
   parameter real T_SETUP_NS     = 0.5,
   parameter real T_HOLD_NS      = 0.3,
 
   // wake, ns
-  parameter real T_RESTORE_NS   = 8.0,    // SLEEP fall to VDDP valid
+  parameter real T_RESTORE_NS   = 6.93,     // SLEEP fall to VDDP valid
 
   // retention leakage, uA
-  parameter real I_ARRAY_UA     = 0.05,   // cells with VSSA raised, and the footer
-  parameter real I_HEADER_UA    = 0.01,   // header off, into the collapsed VDDP
-  parameter real I_DRIVERS_UA   = 0.01,   // mode drivers and Q gates on VDD
-  parameter real I_SEQUENCER_UA = 0.01,   // sequencer cells on VDD
+  parameter real I_ARRAY_UA     = 2.45e-3,  // cells from VDD, VSSA raised
+  parameter real I_HEADER_UA    = 2.87e-4,  // header off, into the collapsed VDDP
+  parameter real I_DRIVERS_UA   = 2.7e-6,   // mode drivers and Q gates on VDD
+  parameter real I_SEQUENCER_UA = 1.1e-5,   // sequencer cells on VDD
 
   parameter int  N_SETTLE       = 2
 ) (
@@ -75,15 +75,11 @@ module sram32x8_model #(
 
   always @(sleep) begin
     sleep_moves++;
-    if (sleep === 1'b0) begin
-      vddp_ok = 1'b0;
+    vddp_ok = $isunknown(sleep) ? 1'bx : 1'b0;
+    if (sleep === 1'b0)
       fork
         restore(sleep_moves);
       join_none
-    end else if (sleep === 1'b1)
-      vddp_ok = 1'b0;
-    else
-      vddp_ok = 1'bx;
   end
 
   // input changes against the last rise
@@ -205,8 +201,8 @@ module sram32x8_model #(
     data     = D;
     iso_v    = iso;
     vddp_v   = vddp_ok;
-    for (int i = 0; i < 5; i++) a_bad[i] = in_setup(t_a[i]);
-    for (int i = 0; i < 8; i++) d_bad[i] = in_setup(t_d[i]);
+    for (int i = 0; i < 5; i++) a_bad[i] = in_setup(t_a[i]) || $isunknown(A[i]);
+    for (int i = 0; i < 8; i++) d_bad[i] = in_setup(t_d[i]) || $isunknown(D[i]);
     if (in_setup(t_csb)) csb_v = 1'bx;
     if (in_setup(t_web)) web_v = 1'bx;
 

@@ -68,7 +68,12 @@ project's own rows.
 | The slice alone, written and read through the timing block and row decoder (slice bench, colslice.toml) | 2 bits | 2 at every corner | every corner | extracted slice | met |
 | colslice DRC (Magic and the kit's KLayout deck), LVS (netgen), extraction | clean, matched | clean, matched; 936.8 um2 | | layout | met |
 | Planted faults: a bitline via missing from the layout script, the isolation driven from the precharge clock | caught | both caught (lvs; slice_bits) | | | met |
-| Model agreement, March C-, sequencer bench, reset test and flow | | not built yet | | | pending |
+| Sequencer bench, reset test and flow | | not built yet | | | pending |
+
+The timed model's rows (its agreement with a whole-macro transistor read, March C-, and the
+model's own access, wake and power-down current) and the planted header fault that the model
+catches were added after that run; their figures from `signoff sim` runs at the five corners are
+in the design notes (Timed model).
 
 Access at the other corners (printed only): 1.666 ns tt, 1.274 ns ff, 2.316 ns sf, 2.021 ns
 fs. The split, race and rail rows per corner, the offset's systematic part on the drawn slice and the power split by block are in
@@ -127,13 +132,14 @@ completes, and a read's data stays on Q until at least 0.1 ns after the next CLK
 ## Using the project
 
 The project needs the kit under `$PDK_ROOT` (sky130A), ngspice with d_cosim, Verilator, Magic
-and netgen, Python 3 with NumPy and pytest, KLayout's Python module, and `signoff`, the installed sign-off command that runs every bench at
+and netgen, Icarus Verilog, Python 3 with NumPy and pytest, KLayout's Python module, and `signoff`, the installed sign-off command that runs every bench at
 its corners and judges each figure against the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on the pending list
 (`signoff/pending`, printed by the test command).
 
     make run     # the whole macro at typical: both patterns, retention, wake, read-back
     make test    # the unit tests, then `signoff run` on each configuration in signoff/
+    make march   # the timed model's March C- in Icarus, with its typical parameters
 
 `make` alone builds the sequencer's co-simulation library, the bench stimulus, the checked core
 netlist and the slice's layout (`build/gds/colslice.gds`) from source. `make picture` redraws
@@ -146,9 +152,10 @@ bench at the corner crossings once, outside CI ([docs/corner-crossings.md](docs/
 |---|---|
 | ip/ | the analog blocks, one SPICE subcircuit a file; `gen_core.py` types out the top level |
 | layout/ | `colslice.py`, the column slice drawn on klayout.db from one device table; `plot.py`, its picture |
-| rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
+| rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper; the timed real-number model of the macro |
+| model/ | the model's characterisation: short decks on the blocks, one whole-macro read, the March C- testbench and the driver that runs them at a corner |
 | tb/ | ngspice benches and the harness that drives the macro's pins |
 | tools/ | bench stimulus and the checker that turns waveforms into figures |
-| tests/ | unit tests of the stimulus and the checker; tests/faults/ holds the planted faults, each a patch |
+| tests/ | unit tests of the stimulus, the checker and the model's driver; tests/faults/ holds the planted faults, each a patch |
 | signoff/ | the configurations (sram32.toml, the macro; colslice.toml, the drawn slice), the locked limits and corners, the pending list |
 | docs/ | sizing, design notes and the design review |

@@ -398,3 +398,124 @@ extraction) in place of its schematic, with the other blocks as schematics.
   CPU-minutes): the patterns runs took 26 to 32 minutes each while eight runs shared the cores,
   and the macro bench still started about 33 minutes in. Still over the 60 minutes aimed at;
   open.
+
+## Timed model
+
+`rtl/sram32x8_model.sv` is the macro as a timed real-number model around the sequencer's own RTL
+(`u_seq`). A read captured at a CLK rise puts its word on Q one access time later, and the
+access is the sum of the read path's stages:
+
+    access = T_CLK_WLEN + T_WORDLINE + T_SPLIT + T_SENSE + T_OUTPUT
+
+VDDP is valid T_RESTORE after SLEEP falls and invalid from the moment SLEEP rises. The model's
+wake is the time from PD's release in retention to the first read that lands valid data on Q, so
+it is the sequencer's sample edge, its N_SETTLE counted rises and the first access edge, unless
+VDDP comes back later than that first access, which then reads X. The power-down current is
+the sum of the retention leakages:
+
+    pd = I_ARRAY + I_HEADER + I_DRIVERS + I_SEQUENCER
+
+Q goes to X where the transistors would give no valid data: a word never written, an address or
+control bit that is X or moved within 0.5 ns before or 0.3 ns after the rise (a write then
+leaves X in every word it could have reached, in the bits that could differ), a data bit that
+moved in that window, and any access while VDDP is not valid. QCLR clears the output latch and
+takes Q low T_CLEAR after it rises; Q then stays 0 until the first read.
+
+### Characterisation
+
+`model/characterise.py` runs at each corner as the command bench `model`. It writes four short
+decks into the run folder, each with the corner's kit models and the bench's cells from signoff
+(the drawn slice as its extracted netlist, the other blocks as schematics), and derives the
+parameters as below. Every crossing is at half the supply.
+
+| parameter | deck | measured as |
+|---|---|---|
+| T_CLK_WLEN_NS | read | CLK at the pin to WLEN |
+| T_WORDLINE_NS | read | WLEN to the wordline |
+| T_SPLIT_NS | read | the wordline to SAE |
+| T_SENSE_NS | read | SAE to QI |
+| T_OUTPUT_NS | read | QI to Q, loaded by a kit inverter and 20 fF |
+| T_CLEAR_NS | leakage, transient | QCLR at the sequencer's output buffer to Q |
+| T_RESTORE_NS | restore | SLEEP's fall to VDDP within 30 mV of VDD, from collapsed rails |
+| I_ARRAY_UA | leakage, DC sweep | 16 times one column's VDD current, at the settled VSSA |
+| I_HEADER_UA | leakage | the header's current into VDDP held at 0 V |
+| I_DRIVERS_UA | leakage | the power block's VDD current less the header's |
+| I_SEQUENCER_UA | leakage | the sequencer's three input inverters and five output buffers |
+
+The read and restore decks share `model/fixture.sp`: the timing block, the row decoder, the power
+block, the drawn slice and the unselected column of one io, the other seven io's gate loads as
+one device a net, and on each net the core's wire load plus the seven other slices' extracted
+wiring. The cells hold the checkerboard. The read deck reads word 0, word 30 (0xFF) and word 0
+again with the address moving at the setup limit, and the five stages come from whichever of
+the last two reads is slower from CLK to Q. The restore deck starts with VDDP, the bitlines and
+the data lines at 0 V and lowers SLEEP at a CLK fall with ISO held, as the sequencer's SETTLE
+does; a 0.9 pF capacitor stands for the other seven io's VDDP wiring, bitlines and data lines.
+VDDP counts as restored within 30 mV of VDD, the most the project's droop row lets a read
+pull it down, because the read path's stages were timed with VDDP no further down than that.
+
+The leakage deck sweeps VSSA from 0.1 to 0.8 V under the power block in RETAIN, the sequencer's
+cells and one column of 16 cells, with VDDP and every periphery net held at 0 V. The settled VSSA
+is the point where the footer (diode and off switch) carries exactly 16 columns' current out of
+VSSA, interpolated in the log of the ratio. Holding VDDP at 0 V gives the header's largest
+current, which the periphery then draws once VDDP settles, so we count it once as I_HEADER.
+
+The fourth deck, `model/macro_read.sp`, is the whole core with the sequencer's outputs held at
+RUN by its kit buffers: every cell loaded with the checkerboard and Q at 0 by `.ic`, then a read
+of word 30 and one of word 0, the address and CSB moving at the setup limit. Its access is the
+access bench's, CLK rise to the last Q bit at 50% (`tools/sramcheck.py`), the worse of the two
+reads. The model then runs the March C- of `model/march_tb.sv` in Icarus at 100 MHz with the
+corner's parameters, 10 operations a word on 32 words and every one of the 160 reads checked,
+followed by a power-down, a wake released just after a rise, and a read-back of a kept word.
+
+### Results
+
+`signoff sim signoff/sram32.toml model --corner X -j 1 --out build/signoff/model_X`, one run a
+corner, with the fixture above. CPU time is user and system time of the whole command under
+`/usr/bin/time`, signoff included; the whole-macro read takes about three quarters of it.
+
+| corner | model access | transistor access | error | model wake | model pd | VSSA | T_RESTORE | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.691 ns | 1.734 ns | 2.5% | 41.39 ns | 0.0028 uA | 0.352 V | 6.75 ns | 95 s |
+| ss | 2.610 ns | 2.648 ns | 1.4% | 42.31 ns | 3.4e-5 uA | 0.324 V | 10.63 ns | 105 s |
+| ff | 1.314 ns | 1.326 ns | 0.9% | 41.01 ns | 0.796 uA | 0.483 V | 4.72 ns | 53 s |
+| sf | 2.323 ns | 2.396 ns | 3.1% | 42.02 ns | 6.3e-5 uA | 0.248 V | 7.54 ns | 141 s |
+| fs | 2.052 ns | 2.078 ns | 1.2% | 41.75 ns | 0.873 uA | 0.573 V | 8.93 ns | 54 s |
+
+March C- read all 160 words correctly at every corner. At ff the model's power-down current is
+within 7% of the sleep bench's 0.742 uA, with VSSA at 0.483 V on both; the difference is the
+header counted at VDDP = 0 V. The model's wake follows the sequencer, since the header's restore
+takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
+
+### Failures met
+
+- **The first leakage deck stepped VSSA in a transient** and read hundreds of nanoamperes out
+  of one column at tt. With 0.01 ns steps the same column drew 0.2 nA; the rest was the
+  integration's charge error at each step. The deck is now a DC sweep.
+- **At ss and sf the leakage was below ngspice's default gmin and abstol** (1e-12). The footer's
+  and the cells' currents read as a linear conductance, and the cells' current out of VSSA turned
+  negative above 0.33 V. The leakage deck sets gmin and abstol to 1e-15. The power block's
+  drivers then differ from zero by less than that tolerance at ss, and a current within 1 fA of
+  zero is taken as zero.
+- **At ss the cells of the sweep lost their state above 0.85 V of VSSA**: the operating point
+  went through gmin stepping and left every cell at Q = QB. The sweep ends at 0.8 V, above the
+  highest settled VSSA (0.573 V at fs), and the driver checks two cells at every point.
+- **The first read deck relied on `.nodeset` for a stored 0**, and at ss the operating point
+  left a 1 in that cell, so QI never fell. The cells are now set by `.ic`.
+- **The first read deck used the slice bench's fixture, and the model read 7% slow at ff**
+  (1.417 against 1.326 ns), 6 to 7% fast at tt and ss. A read of 1 took 0.55 ns from SAE to QI:
+  ST - SC at SAE was 63 mV against 135 mV in the whole macro, and ST dipped to 1.0 V, so R
+  half rose and held the output latch. That fixture's wire loads differ from the core's: no
+  wire on RDWB (the core has 20 fF and seven more slices at 2 fF), 10 fF more on the drawn
+  slice's bitlines and 20 fF on each data line against the core's 3 fF, and 8 fF on each
+  wordline against about 21 fF. The shorter isolation window cut the split. The model now has
+  its own fixture with the core's loads, and the error fell to 1 to 3%. The slice and latch
+  benches still use the older fixture; this is open for them.
+- **The planted header fault does not move the model's wake.** With the header's fingers given
+  by the kit's `mult`, the header is one 7 um finger. The restore deck gives 15.2 ns at tt
+  against 6.75 ns, still inside the 25 ns before the first access, so the model's wake stays at
+  41.6 ns. The fault moves the model's access instead (1.90 ns) while the whole macro, whose eight
+  slices draw their read current through that one finger, reads in 2.30 ns: the agreement row
+  fails at 17.4% (`model_fault_tt`, in a copy with the patch applied), and that is the row the
+  fault entry names.
+- **`matches` is a keyword in Icarus's SystemVerilog**, so a function of that name did not
+  compile; it is `addressed`.
