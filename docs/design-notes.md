@@ -471,15 +471,16 @@ followed by a power-down, a wake released just after a rise, and a read-back of 
 
 `signoff sim signoff/sram32.toml model --corner X -j 1 --out build/signoff/model_X`, one run a
 corner, with the fixture above. CPU time is user and system time of the whole command under
-`/usr/bin/time`, signoff included; the whole-macro read takes about three quarters of it.
+`/usr/bin/time`, signoff included. The block decks take 18 to 25 s of it, the March C- under a
+second, and the whole-macro read the rest.
 
 | corner | model access | transistor access | error | model wake | model pd | VSSA | T_RESTORE | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.691 ns | 1.734 ns | 2.5% | 41.39 ns | 0.0028 uA | 0.352 V | 6.75 ns | 95 s |
-| ss | 2.610 ns | 2.648 ns | 1.4% | 42.31 ns | 3.4e-5 uA | 0.324 V | 10.63 ns | 105 s |
-| ff | 1.314 ns | 1.326 ns | 0.9% | 41.01 ns | 0.796 uA | 0.483 V | 4.72 ns | 53 s |
-| sf | 2.323 ns | 2.396 ns | 3.1% | 42.02 ns | 6.3e-5 uA | 0.248 V | 7.54 ns | 141 s |
-| fs | 2.052 ns | 2.078 ns | 1.2% | 41.75 ns | 0.873 uA | 0.573 V | 8.93 ns | 54 s |
+| tt | 1.691 ns | 1.734 ns | 2.5% | 41.39 ns | 0.0028 uA | 0.352 V | 6.93 ns | 112 s |
+| ss | 2.610 ns | 2.648 ns | 1.4% | 42.31 ns | 3.4e-5 uA | 0.324 V | 10.89 ns | 115 s |
+| ff | 1.314 ns | 1.326 ns | 0.9% | 41.01 ns | 0.796 uA | 0.483 V | 4.86 ns | 55 s |
+| sf | 2.323 ns | 2.396 ns | 3.1% | 42.02 ns | 6.3e-5 uA | 0.248 V | 7.75 ns | 150 s |
+| fs | 2.052 ns | 2.078 ns | 1.2% | 41.75 ns | 0.873 uA | 0.573 V | 9.17 ns | 57 s |
 
 March C- read all 160 words correctly at every corner. At ff the model's power-down current is
 within 7% of the sleep bench's 0.742 uA, with VSSA at 0.483 V on both; the difference is the
@@ -496,14 +497,14 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
   negative above 0.33 V. The leakage deck sets gmin and abstol to 1e-15. The power block's
   drivers then differ from zero by less than that tolerance at ss, and a current within 1 fA of
   zero is taken as zero.
-- **At ss the cells of the sweep lost their state above 0.85 V of VSSA**: the operating point
+- **At ss the cells of the sweep lost their state at 0.9 V of VSSA and above**: the operating point
   went through gmin stepping and left every cell at Q = QB. The sweep ends at 0.8 V, above the
   highest settled VSSA (0.573 V at fs), and the driver checks two cells at every point.
 - **The first read deck relied on `.nodeset` for a stored 0**, and at ss the operating point
   left a 1 in that cell, so QI never fell. The cells are now set by `.ic`.
 - **The first read deck used the slice bench's fixture, and the model read 7% slow at ff**
-  (1.417 against 1.326 ns), 6 to 7% fast at tt and ss. A read of 1 took 0.55 ns from SAE to QI:
-  ST - SC at SAE was 63 mV against 135 mV in the whole macro, and ST dipped to 1.0 V, so R
+  (1.417 against 1.326 ns) and 5 to 7% fast at tt and ss. A read of 1 took 0.55 ns from SAE to QI:
+  ST - SC at SAE was 63 mV against 120 to 135 mV in the whole macro, and ST dipped to 1.0 V, so R
   half rose and held the output latch. That fixture's wire loads differ from the core's: no
   wire on RDWB (the core has 20 fF and seven more slices at 2 fF), 10 fF more on the drawn
   slice's bitlines and 20 fF on each data line against the core's 3 fF, and 8 fF on each
@@ -511,11 +512,15 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
   its own fixture with the core's loads, and the error fell to 1 to 3%. The slice and latch
   benches still use the older fixture; this is open for them.
 - **The planted header fault does not move the model's wake.** With the header's fingers given
-  by the kit's `mult`, the header is one 7 um finger. The restore deck gives 15.2 ns at tt
-  against 6.75 ns, still inside the 25 ns before the first access, so the model's wake stays at
-  41.6 ns. The fault moves the model's access instead (1.90 ns) while the whole macro, whose eight
-  slices draw their read current through that one finger, reads in 2.30 ns: the agreement row
-  fails at 17.4% (`model_fault_tt`, in a copy with the patch applied), and that is the row the
-  fault entry names.
+  by the kit's `mult`, the header is one 7 um finger. In copied trees with the patch applied,
+  the restore deck gives 23.5 ns at tt and 24.3 ns at fs against 6.9 and 9.2 ns, just inside the
+  25 ns before the first access, so the model's wake stays at 41.7 and 42.2 ns. The one-io read
+  deck slows less than the whole macro, whose eight slices draw their read current through that
+  one finger: 2.035 against 2.302 ns at tt and 2.492 against 2.820 ns at fs, so the agreement
+  row fails at 11.6% at both (`model_fault_tt`, `model_fault_fs`), and that is the row the fault
+  entry names. At ff it holds at 8.2%. At ss and sf the whole macro's first read never moved Q0,
+  so the bench stops there without a figure, after 7.9 and 8.0 CPU-minutes against about 2 for a
+  clean run. The catch at tt and fs is by 1.6 points only, and the fault costs CI about 23
+  CPU-minutes over the five corners; open.
 - **`matches` is a keyword in Icarus's SystemVerilog**, so a function of that name did not
   compile; it is `addressed`.
