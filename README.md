@@ -147,6 +147,7 @@ its corners and judges each figure against the specification. Only a run whose l
 
     make run     # the whole macro at typical: both patterns, retention, wake, read-back
     make test    # the unit tests, then `signoff run` on each configuration in signoff/
+    make march   # the timed model's March C- in Icarus, with its typical parameters
 
 `make` alone builds the sequencer's co-simulation library, the bench stimulus, the checked core
 netlist and the slice's layout (`build/gds/colslice.gds`) from source, and runs the sequencer
