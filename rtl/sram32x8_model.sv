@@ -29,9 +29,7 @@ module sram32x8_model #(
   parameter real I_ARRAY_UA     = 2.45e-3,  // cells from VDD, VSSA raised
   parameter real I_HEADER_UA    = 2.87e-4,  // header off, into the collapsed VDDP
   parameter real I_DRIVERS_UA   = 2.7e-6,   // mode drivers and Q gates on VDD
-  parameter real I_SEQUENCER_UA = 1.1e-5,   // sequencer cells on VDD
-
-  parameter int  N_SETTLE       = 2
+  parameter real I_SEQUENCER_UA = 1.1e-5    // sequencer cells on VDD
 ) (
   input  logic       CLK, CSB, WEB,
   input  logic [4:0] A,
@@ -52,7 +50,8 @@ module sram32x8_model #(
   // sequencer
   logic iso, sleep, foot, qclr;
 
-  sram_seq #(.N_SETTLE(N_SETTLE)) u_seq (
+  // the sequencer's own settle count, as the transistor benches use it
+  sram_seq u_seq (
     .CLK   (CLK),
     .PD    (PD),
     .RSTB  (RSTB),
@@ -164,14 +163,15 @@ module sram32x8_model #(
     end
   endtask
 
-  // QCLR clears the output latch and holds Q low
-  always @(qclr) begin
-    if (qclr === 1'b1)
-      qi = 8'h00;
-    else if (qclr !== 1'b0)
-      qi = 8'hxx;
+  // QCLR clears the output latch a clear time after it rises, and holds Q low
+  always @(qclr)
     q_clear <= #(T_CLEAR_NS) qclr;
-  end
+
+  always @(q_clear)
+    if (q_clear === 1'b1)
+      qi = 8'h00;
+    else if (q_clear !== 1'b0)
+      qi = 8'hxx;
 
   assign Q = (q_clear === 1'b0) ? qi : (q_clear === 1'b1) ? 8'h00 : 8'hxx;
 
