@@ -293,6 +293,15 @@ def error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100.0
 
 
+def agreement(model_access, transistor_access, missed):
+    """The agreement lines. Where the whole macro's read never reached Q, the circuit failed
+    the read: no error figure is printed, so the row fails rather than the run."""
+    if transistor_access is None:
+        return [f"the whole macro's transistor read failed ({missed}): no access_error_pct"]
+    return [f"access_transistor_ns = {transistor_access:.6g}",
+            f"access_error_pct = {error_pct(model_access, transistor_access):.6g}"]
+
+
 # the model in Icarus
 def run_march(params, folder):
     image = Path(folder) / "march.vvp"
@@ -336,15 +345,18 @@ def main():
     params["T_RESTORE_NS"] = restore_time(waves["restore.txt"], vdd)
     currents, vssa = leakage(load_table(folder / "leakage.txt", LEAK_SWEEP), vdd)
     params |= currents
-    transistor_access = macro_access(waves["macro_read.txt"], vdd)
+    try:
+        transistor_access, missed = macro_access(waves["macro_read.txt"], vdd), ""
+    except sramcheck.NoSwitch as error:
+        transistor_access, missed = None, str(error)
 
     figures = run_march(params, folder)
     for name, value in params.items():
         print(f"{name.lower()} = {value:.6g}")
     print(f"vssa_v = {vssa:.6g}")
-    print(f"access_transistor_ns = {transistor_access:.6g}")
     print(f"access_ns = {figures['access_ns']:.6g}")
-    print(f"access_error_pct = {error_pct(figures['access_ns'], transistor_access):.6g}")
+    for line in agreement(figures["access_ns"], transistor_access, missed):
+        print(line)
     print(f"wake_ns = {figures['wake_ns']:.6g}")
     print(f"pd_ua = {figures['pd_ua']:.6g}")
     print(f"march_reads_ok = {figures['march_reads_ok']:.0f}")

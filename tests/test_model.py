@@ -234,3 +234,12 @@ def test_macro_state_loads_every_cell_and_q():
     assert "v(xcore.xslice0.xcol_xc0_q)={0}" in text        # word 0 holds 0x00
     assert "v(xcore.xslice0.xcol_xc15_q)={vdd}" in text     # word 30 holds 0xFF
     assert "v(xcore.xslice7.xsa_lb)={vdd}" in text
+
+
+def test_agreement_known_answer_and_a_failed_read():
+    lines = ch.agreement(1.1, 1.0, "")
+    assert lines == ["access_transistor_ns = 1", "access_error_pct = 10"]
+    assert ch.agreement(0.9, 1.0, "")[1] == "access_error_pct = 10"
+    failed = ch.agreement(1.1, None, "Q0 did not switch after the read at 5.14 ns")
+    assert len(failed) == 1 and "access_error_pct =" not in failed[0]
+    assert "Q0 did not switch" in failed[0]

@@ -363,3 +363,12 @@ def test_margins_need_a_read():
     held = [{"t_clk": 10.0, "addr": None, "expect": 0, "group": "extra"}]
     with pytest.raises(sc.CheckError, match="no read"):
         sc.margins({"period_ns": 10.0, "reads": held}, margin_waves(), VDD)
+
+
+def test_a_read_that_never_reaches_q_is_told_apart_from_a_bad_waveform():
+    w = base(T)                                     # Q0 stays low where it must rise
+    with pytest.raises(sc.NoSwitch):
+        sc.access_times(w, [{"t_clk": 10.0, "before": 0, "after": 1}], VDD, 10.0)
+    with pytest.raises(sc.CheckError) as caught:     # no CLK rise near 30 ns
+        sc.access_times(w, [{"t_clk": 30.0, "before": 0, "after": 1}], VDD, 10.0)
+    assert not isinstance(caught.value, sc.NoSwitch)

@@ -24,6 +24,10 @@ class CheckError(Exception):
     pass
 
 
+class NoSwitch(CheckError):
+    """A Q bit that had to change did not: the circuit failed the read, the waveform is fine."""
+
+
 # waveforms
 def load_waves(path):
     path = Path(path)
@@ -123,7 +127,7 @@ def access_times(waves, accesses, vdd, period):
             rising = bool((access["after"] >> bit) & 1)
             t = crossing(waves, q_name(bit), vdd / 2, rising, t0, t0 + period)
             if t is None:
-                raise CheckError(f"Q{bit} did not switch after the read at {t0:.2f} ns")
+                raise NoSwitch(f"Q{bit} did not switch after the read at {t0:.2f} ns")
             last = max(last, t)
         times.append(last - t0)
     if not times:
