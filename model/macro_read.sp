@@ -5,6 +5,9 @@
 
 .option klu
 .option bypass=1
+* 1 Tohm from every node to ground lets the operating point converge without gmin
+* stepping: half the CPU time at tt, and access within 0.02%
+.option rshunt=1e12
 
 * supplies: the VDD source carries the macro alone, through its own source resistance
 vdd vdd_source 0 {vdd}
