@@ -626,3 +626,47 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
   CPU-minutes over the five corners; open.
 - **`matches` is a keyword in Icarus's SystemVerilog**, so a function of that name did not
   compile; it is `addressed`.
+
+## The sequencer's cells in the power benches, and CI's run time
+
+- **The sleep and power benches now run the routed sequencer** (build/seq/sram_seq_cells.sp,
+  32 kit cells) in place of the co-simulated RTL and its kit-cell stand-ins, through
+  `tb/harness_cells.sp`; the other macro benches keep the co-simulation (`tb/harness.sp`), and
+  both include the pins, core and loads from `tb/macro_io.sp`. With no XSPICE device in the
+  deck ngspice would keep its trtol of 7, so the cells' harness sets 1, as the co-simulation
+  forces. At ff the settled power-down current went from 0.742 to 0.746 uA
+  (`signoff sim signoff/sram32.toml sleep --corner ff -j 1 --out build/signoff/sleep_cells`),
+  and active power at tt from 0.711 to 0.735 mW (`power_cells`): the sequencer's clock pins
+  and flops now take their charge every cycle.
+- **The power-down current with CLK running** is a new window of the sleep bench: after the
+  120 us with CLK held, 20 cycles at 100 MHz with PD still high, averaged over the last 16.
+  The settling rule now ends where the clock starts. At ff it is 1.614 uA (`sleep_cells`),
+  under 2 uA but 0.87 uA above the held figure; the kit's clock gate on CLK is most of it, as
+  the review expected. It is a stretch row.
+- **CI's run time.** A 300 ns piece of the patterns bench at tt, run alone with signoff's
+  ngspice settings, took 5826 time points (1362 of them rejected) and 22,497 Newton iterations
+  in 229 s, 70% of it in device evaluation, and 2.3 GB of memory. In CI the same bench ran about
+  1.6 times slower a point, with eight runs sharing the machine. At reltol 2e-3 the patterns
+  bench at tt took 21% fewer time points (19,514 against 24,780) and its figures moved by 1.4%
+  at most (split 87.2 against 86.1 mV, PCHB before WL 113.3 against 112.9 ps, WL before PCHB
+  226.7 against 229.2 ps, VSSA 9.49 against 9.49 mV, VDDP 15.98 against 16.01 mV;
+  `build/signoff/pat_rel` against the clean-clone CI run of commit 3e3e62c), and at ff by 0.4%
+  at most (`pat_rel_ff`). The patterns, macro and address benches now run at 2e-3; the
+  access, power, sleep, offset and snm benches keep the default.
+- **The retention bench failed at reltol 2e-3 at ff**: word 22 (row 11, column 0, 0xFF) read
+  as 0x00 after both wakes, 248 of 256 bits (`ret_rel_ff`). A rerun of the first 300 ns with
+  the same tolerance and more probes read the word correctly and the row's cells held their
+  data, so the result depends on the time steps taken. That points at a thin margin in the
+  first reads after a collapsed wake at ff, which the default tolerance passes. The retention
+  bench is back at the default; the margin itself is open.
+- **The offset bench was left as it is.** A 50 ps step cap in place of 20 ps moved eight tt
+  samples' offsets by -1.5 mV on average. trtol 1 with 20, 50 or 100 ps gave the same offsets
+  on two samples and saved nothing under load. Ending the halvings when the latch commits, and
+  checking the output latch only at the two ends, gave the same eight offsets for 9% less CPU;
+  not taken, so that every step still checks QI.
+- **`make run` shows its progress.** The macro deck stops every 100 ns of simulated time, prints
+  a progress line and resumes; a test deck gave the same time points (1125) and the same mean
+  with and without the stops. The make target follows those lines in the run log.
+- **The model's whole-macro read spent most of its time in the operating point**: about 80 CPU-s
+  of 110 at tt went to gmin stepping. `.option rshunt=1e12` in that deck alone lets Newton
+  converge directly, in 35 s, with access within 0.02% (1.7342 against 1.7339 ns).
