@@ -105,14 +105,7 @@ def prepare(deck, folder, header, netlist):
 def macro_state(vdd_name="vdd"):
     """.ic lines: the checkerboard in every cell, each output latch holding Q at 0."""
     lines = ["* checkerboard in every cell, Q at 0"]
-    for addr in range(32):
-        word = stimulus.checkerboard(addr)
-        items = []
-        for bit in range(8):
-            one = (word >> bit) & 1
-            items.append(f"{stimulus.cell_node(addr, bit, 'q')}={{{vdd_name if one else 0}}}")
-            items.append(f"{stimulus.cell_node(addr, bit, 'qb')}={{{0 if one else vdd_name}}}")
-        lines.append(".ic " + " ".join(items))
+    lines += stimulus.cell_ic(stimulus.checkerboard, vdd_name, "0")
     latch = [f"v(xcore.xslice{bit}.xsa_lb)={{{vdd_name}}} v(xcore.xslice{bit}.xsa_l)=0"
              for bit in range(8)]
     lines.append(".ic " + " ".join(latch))
@@ -140,22 +133,10 @@ def load(path, stop_ns):
 
 def load_table(path, scale):
     """A DC sweep as wrdata writes it: a line of names, then one row a point."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"no sweep file {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise ModelError(f"{path}: too few lines for a sweep")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != scale:
-        raise ModelError(f"{path}: first column is not {scale}: {lines[0][:60]!r}")
     try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise ModelError(f"{path}: unparsed line: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise ModelError(f"{path}: rows do not match the {len(names)} named columns")
-    return {name: data[:, i] for i, name in enumerate(names)}
+        return sramcheck.load_table(path, scale)
+    except sramcheck.CheckError as error:
+        raise ModelError(str(error)) from None
 
 
 # figures from the waveforms

@@ -29,7 +29,8 @@ class NoSwitch(CheckError):
 
 
 # waveforms
-def load_waves(path):
+def load_table(path, scale):
+    """Named columns of a wrdata file (wr_vecnames, wr_singlescale), the first named `scale`."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no waveform file {path}")
@@ -37,15 +38,19 @@ def load_waves(path):
     if len(lines) < 3:
         raise CheckError(f"{path}: too few lines for a waveform")
     names = [n.lower() for n in lines[0].split()]
-    if not names or names[0] != "time":
-        raise CheckError(f"{path}: first line names no time column: {lines[0][:60]!r}")
+    if not names or names[0] != scale:
+        raise CheckError(f"{path}: first line names no {scale} column: {lines[0][:60]!r}")
     try:
         data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise CheckError(f"{path}: unparsed line: {error}") from None
     if data.ndim != 2 or data.shape[1] != len(names):
         raise CheckError(f"{path}: rows do not match the {len(names)} named columns")
-    waves = {name: data[:, i] for i, name in enumerate(names)}
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def load_waves(path):
+    waves = load_table(path, "time")
     waves["time"] = waves["time"] * 1e9            # ns from here on
     if np.any(np.diff(waves["time"]) < 0):
         raise CheckError(f"{path}: time runs backwards")

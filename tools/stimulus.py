@@ -241,13 +241,19 @@ def collapsed_ic(pattern):
                  "v(xcore.xpower.hg)={vdd} v(foot)=0 v(b_foot)=0 v(iso)={vdd} v(qclr)={vdd}")
     lines.append(".ic " + " ".join(f"v(xcore.bl{c})=0 v(xcore.blb{c})=0" for c in range(16)))
     lines.append(".ic " + " ".join(f"v(xcore.dl{i})=0 v(xcore.dlb{i})=0" for i in range(8)))
+    return lines + cell_ic(pattern, "vdd", VSSA_IC)
+
+
+def cell_ic(pattern, high, low):
+    """.ic lines holding pattern(addr) in every word's cells, a line a word."""
+    lines = []
     for addr in range(32):
         word = pattern(addr)
         items = []
         for bit in range(8):
             one = (word >> bit) & 1
-            items.append(f"{cell_node(addr, bit, 'q')}={{{'vdd' if one else VSSA_IC}}}")
-            items.append(f"{cell_node(addr, bit, 'qb')}={{{VSSA_IC if one else 'vdd'}}}")
+            items.append(f"{cell_node(addr, bit, 'q')}={{{high if one else low}}}")
+            items.append(f"{cell_node(addr, bit, 'qb')}={{{low if one else high}}}")
         lines.append(".ic " + " ".join(items))
     return lines
 

@@ -11,8 +11,8 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
               |                                  |                             |
    +----------v----------+   WL[15:0]   +--------v---------+            +------v------+
    | rowdec (VDDP)       |------------->| 8 x io:          |            | sram_seq    |
-   | latches, 2:4 predec |              |  colslice, drawn |            | (VDD, SV,   |
-   | (A2A1 with WLEN),   |<--WLEN-------|  + column        |            |  co-sim)    |
+   | latches, 2:4 predec |              |  colslice, drawn |            | (VDD, SV;   |
+   | (A2A1 with WLEN),   |<--WLEN-------|  + column        |            |  kit cells) |
    | NAND2 + WL driver,  |              |  array 16 x 16   |            +------+------+
    | WL clamp on ISO     |   timing     |  pch/eq, TG mux, |                   |
    +---------------------+   (VDDP):    |  write driver,   |   ISO SLEEP FOOT QCLR, RDY
@@ -140,12 +140,13 @@ second rise after that.
 
 The project needs the kit under `$PDK_ROOT` (sky130A), ngspice with d_cosim, Verilator, Icarus
 Verilog, Magic and netgen, the kit's OpenROAD flow (ORFS under `$FLOW_HOME`, with OpenROAD and
-Yosys), Python 3 with NumPy and pytest, KLayout's Python module, and `signoff`, the installed sign-off command that runs every bench at
-its corners and judges each figure against the specification. Only a run whose last line is
+Yosys), Python 3 with NumPy, pytest and matplotlib (for the datasheet's plots), KLayout's Python
+module, and `signoff`, the installed sign-off command that runs every bench at its corners and judges each figure against the specification. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands on the pending list
 (`signoff/pending`, printed by the test command).
 
     make run     # the whole macro at typical: both patterns, retention, wake, read-back
+                 # (about 25 CPU-minutes; it prints its simulated time as it goes)
     make test    # the unit tests, then `signoff run` on each configuration in signoff/
     make march   # the timed model's March C- in Icarus, with its typical parameters
 
@@ -155,6 +156,8 @@ through the OpenROAD flow (`build/flow`), writing its routed netlist as a subcir
 cells (`build/seq/sram_seq_cells.sp`). `make picture` redraws
 [docs/colslice.png](docs/colslice.png) from it, and `make crossings` runs each block's shortest
 bench at the corner crossings once, outside CI ([docs/corner-crossings.md](docs/corner-crossings.md)).
+`make curves` runs the sweeps behind the datasheet's plots, `make plots` draws them into docs/,
+and `make datasheet RUN="..."` rewrites the datasheet's results table from the last whole run.
 
 ## Layout of the repository
 
@@ -162,10 +165,11 @@ bench at the corner crossings once, outside CI ([docs/corner-crossings.md](docs/
 |---|---|
 | ip/ | the analog blocks, one SPICE subcircuit a file; `gen_core.py` types out the top level |
 | layout/ | `colslice.py`, the column slice drawn on klayout.db from one device table; `plot.py`, its picture |
-| rtl/ | the sequencer in SystemVerilog and its co-simulation wrapper |
+| rtl/ | the sequencer in SystemVerilog, its co-simulation wrapper, and the timed real-number model of the macro |
+| model/ | the model's characterisation: short decks of the blocks, the whole-macro read, the driver, and the March C- testbench |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, the script, timing at each corner and the netlist of kit cells |
 | tb/ | ngspice benches and the harness that drives the macro's pins; the sequencer's reset test and bench in SystemVerilog |
-| tools/ | bench stimulus and the checker that turns waveforms into figures |
-| tests/ | unit tests of the stimulus, the checker and the flow's figures; tests/faults/ holds the planted faults, each a patch |
+| tools/ | bench stimulus, the checker that turns waveforms into figures, the datasheet's table and plots |
+| tests/ | unit tests of the stimulus, the checker, the model's figures, the flow's figures and the datasheet; tests/cases/ holds their inputs, tests/faults/ the planted faults, each a patch |
 | signoff/ | the configurations (sram32.toml, the macro; colslice.toml, the drawn slice), the locked limits and corners, the pending list |
-| docs/ | sizing, design notes and the design review |
+| docs/ | the datasheet and its plots, sizing, design notes, corner crossings and the design review |

@@ -90,8 +90,10 @@ until at least 0.1 ns after the next rise. PD raised again during SETTLE returns
 RETAIN. With PD already low in ISOLATE, the next rise returns to RUN.
 
 Power-down current is stated with CLK held low after that last pulse. In RETAIN the sequencer
-gates its own clock off, but a running CLK still toggles the pin's first gate, and that figure
-has not been measured.
+gates its own clock off, but a running CLK still toggles the one cell on the pin, the kit's
+clock gate (sky130_fd_sc_hd__dlclkp_1). The sleep bench measures that too, with the routed
+sequencer as kit cells: 20 cycles at 100 MHz after the rails have settled, printed as a
+stretch row against 2 uA (results below).
 
 ## Curves
 
