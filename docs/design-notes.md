@@ -477,9 +477,8 @@ the kit's functional Verilog models with 1 ps register delays) side by side from
 RSTB falls with CLK held low, then CLK runs for two rises in reset and eight cycles after the
 release, and every output of either netlist that is ever X or Z counts once. The bench
 (`tb/sram_seq_tb.sv`) drives the timed model and reads its sequencer's ISO, SLEEP, FOOT and
-QCLR by hierarchy, with the RTL alone beside it on the same pins. The model sets its own
-sequencer's settle count, so the RTL alone holds the count that the synthesised and
-co-simulated sequencer takes. After every rise RDY and QCLR must match the mode that the case
+QCLR by hierarchy, with the RTL alone beside it on the same pins. Both take the settle count
+of the RTL itself, as the synthesised and co-simulated sequencer does. After every rise RDY and QCLR must match the mode that the case
 expects, and ISO, SLEEP and FOOT must match it after the following fall; any of them moving at
 the other edge outside reset is a failure too.
 
@@ -494,12 +493,14 @@ the other edge outside reset is a failure too.
 | read and write on the rise where RDY rises | both ignored: Q stays 0, the word keeps its value; the read on the next rise is accepted |
 | CLK held low through RETAIN, PD released while held | nothing moves until the first rise; the wake counts from it; the word is retained |
 
-`signoff sim signoff/sram32.toml seq --corner tt -j 1 --out build/signoff/seq_bench` printed
-unknown_after_reset = 0 and failures = 1. The one failure is the model's: it drops Q at QCLR's
-rise, 0.05 ns after the rise that follows a read on the PD edge, where the pins give that read's
-word until at least 0.1 ns after that rise. The RTL alone passes every check. With the planted
-settle count of 0 applied to a copy of the tree, the same command printed failures = 16, all
-from the RTL alone, because the model passes its own count of 2 to its sequencer.
+The first run (`signoff sim signoff/sram32.toml seq --corner tt -j 1 --out
+build/signoff/seq_bench`) printed unknown_after_reset = 0 and failures = 1. The one failure was
+the model's: it dropped Q at QCLR's rise, 0.05 ns after the rise that follows a read on the PD
+edge, where the pins give that read's word until at least 0.1 ns after that rise. The model now
+clears its output latch T_CLEAR after QCLR rises, and takes the RTL's own settle count in place
+of a count of its own; the bench then printed failures = 0 (`tb/seq_bench.sh` run by hand). With
+the planted settle count of 0 applied to a copy of the tree it printed failures = 32, from the
+model and the RTL alike.
 
 ## Timed model
 
