@@ -32,8 +32,9 @@ MACRO_READS = [{"t_clk": 5.0, "before": 0x00, "after": 0xFF},
                {"t_clk": 15.0, "before": 0xFF, "after": 0x00}]
 
 # decks, and the transients each writes with the time they must reach, ns
-DECKS = [("read.sp", [("read.txt", 32.0)]), ("restore.sp", [("restore.txt", 100.0)]),
-         ("leakage.sp", [("clear.txt", 3.0)]), ("macro_read.sp", [("macro_read.txt", 21.0)])]
+BLOCK_DECKS = [("read.sp", [("read.txt", 32.0)]), ("restore.sp", [("restore.txt", 100.0)]),
+               ("leakage.sp", [("clear.txt", 3.0)])]
+MACRO_DECK = ("macro_read.sp", [("macro_read.txt", 21.0)])
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\s*\.ends\b", re.I)
@@ -308,14 +309,18 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
+def main(argv):
+    # --blocks: the block decks and the model alone, with no whole-macro read
+    blocks_only = argv[1:] == ["--blocks"]
+    if argv[1:] and not blocks_only:
+        raise ModelError(f"unknown arguments {' '.join(argv[1:])}")
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     (folder / "macro_state.sp").write_text(macro_state())
 
     waves = {}
-    for deck, outputs in DECKS:
+    for deck, outputs in BLOCK_DECKS + ([] if blocks_only else [MACRO_DECK]):
         target = prepare(MODEL / deck, folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         run_spice(target, folder / (target.stem + ".log"))
         for output, stop in outputs:
@@ -326,18 +331,20 @@ def main():
     params["T_RESTORE_NS"] = restore_time(waves["restore.txt"], vdd)
     currents, vssa = leakage(load_table(folder / "leakage.txt", LEAK_SWEEP), vdd)
     params |= currents
-    try:
-        transistor_access, missed = macro_access(waves["macro_read.txt"], vdd), ""
-    except sramcheck.NoSwitch as error:
-        transistor_access, missed = None, str(error)
+    if not blocks_only:
+        try:
+            transistor_access, missed = macro_access(waves["macro_read.txt"], vdd), ""
+        except sramcheck.NoSwitch as error:
+            transistor_access, missed = None, str(error)
 
     figures = run_march(params, folder)
     for name, value in params.items():
         print(f"{name.lower()} = {value:.6g}")
     print(f"vssa_v = {vssa:.6g}")
     print(f"access_ns = {figures['access_ns']:.6g}")
-    for line in agreement(figures["access_ns"], transistor_access, missed):
-        print(line)
+    if not blocks_only:
+        for line in agreement(figures["access_ns"], transistor_access, missed):
+            print(line)
     print(f"wake_ns = {figures['wake_ns']:.6g}")
     print(f"pd_ua = {figures['pd_ua']:.6g}")
     print(f"march_reads_ok = {figures['march_reads_ok']:.0f}")
@@ -345,6 +352,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (ModelError, sramcheck.CheckError) as error:
         sys.exit(f"model: {error}")
