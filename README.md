@@ -31,15 +31,16 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ## Results
 
-Every figure below but the sequencer's comes from the clean-clone CI run of 2026-12-25 (`.ci/run`, which ran
-`signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole, at commit 3e3e62c;
-only documents, the wording of the pending list and one unit test, tests/test_decks.py, changed after it; the unit tests pass here, 38 of 38). In every run of the macro's benches each colslice is the drawn slice's extracted netlist (wiring
-capacitance from Magic, 690 coupling capacitors a slice), while the timing block, the row
-decoder, the power block, the unselected columns and the kit cells at the pins stay
-schematics with junction areas and estimated wire loads; signoff labels such runs "on the
-schematic" because those blocks have no layout. The bit cell's margins (snm bench) and the
-Pelgrom pairs are schematic benches. Limits are the specification's and, where marked, the
-project's own rows.
+Every figure below comes from the clean-clone CI run @RUN@ (`.ci/run`, which ran `signoff run`
+on `signoff/colslice.toml` and `signoff/sram32.toml` whole). In every run of the macro's benches
+each colslice is the drawn slice's extracted netlist (wiring capacitance from Magic, 690
+coupling capacitors a slice), while the timing block, the row decoder, the power block, the
+unselected columns and the kit cells at the pins stay schematics with junction areas and
+estimated wire loads; signoff labels such runs "on the schematic" because those blocks have no
+layout. The sequencer is co-simulated from its RTL, except in the sleep and power benches, which
+run its routed netlist of kit cells. The bit cell's margins (snm bench) and the Pelgrom pairs are
+schematic benches. Limits are the specification's and, where marked, the project's own rows.
+The [datasheet](docs/datasheet.md) lists every row with its run, and plots the main curves.
 
 | row | limit | result | corners | netlist | status |
 |---|---|---|---|---|---|
@@ -50,41 +51,39 @@ project's own rows.
 | Read static noise margin, mean - 3 sigma, 40 samples (snm bench) | 50 mV | 252.8 mV worst, at sf (tt 321.8, ss 330.2, ff 289.4, fs 327.9) | every corner | schematic cell | met |
 | Wake, PD release to the first read's last rising Q bit (retention bench, worse of two wakes) | 50 ns | 41.99 ns worst, at ss (tt 41.23, ff 40.88, sf 41.74, fs 41.61) | every corner | extracted slice | met |
 | Bits retained after collapsed-rail and 1 us wakes (retention bench) | 256 bits | 256 at every corner | every corner | extracted slice | met |
-| Power-down current, settled, CLK held (sleep bench) | 2 uA (stretch 0.5) | 0.742 uA; VDDP 0.218 V, VSSA 0.483 V | ff | extracted slice | met; stretch missed |
-| Active power, alternating reads and writes (power bench) | 0.6 mW | 0.711 mW | tt | extracted slice | **not met**, pending after four recorded attempts |
+| Power-down current, settled, CLK held (sleep bench, routed sequencer) | 2 uA (stretch 0.5) | 0.746 uA; VDDP 0.211 V, VSSA 0.483 V | ff | extracted slice | met; stretch missed |
+| Active power, alternating reads and writes (power bench, routed sequencer) | 0.6 mW | 0.735 mW | tt | extracted slice | **not met**, pending after four recorded attempts |
+| Model access against a whole-macro transistor read (model bench) | 10% | 3.03% worst, at sf (tt 2.49, ss 1.29, ff 0.88, fs 1.23) | every corner | model; the read on the extracted slice | met |
+| March C- on the timed model at 100 MHz (model bench, Icarus) | 160 reads | 160 at every corner | every corner | model | met |
+| Sequencer bench around the timed model (seq bench, Icarus) | 0 failed checks | 0 | | model and RTL | met |
+| Sequencer outputs unknown after reset (seq bench, Icarus) | 0 outputs | 0 | | RTL and routed gates | met |
+| Sequencer slack with a 5% derate, setup and hold (seq_flow bench, OpenROAD) | 0 ns | setup 0.052 ns and hold 0.079 ns at slow; 0.354 and 0.174 ns at fast | slow and fast Liberty | routed | met |
+| Sequencer routing: detailed-route DRC and antenna violations (seq_flow bench) | 0 | 0 | | routed | met |
+| The model's access, wake and power-down current (model_blocks bench, project rows) | 4.0 ns, 50 ns, 2 uA | access 2.610 ns worst at ss; wake 42.31 ns worst at ss; pd 0.873 uA worst at fs (0.796 at ff) | every corner | model | met |
 | Unique word per address, written and read back (address bench, project row) | 256 bits | 256 | tt | extracted slice | met |
 | Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | 32 at every corner | every corner | extracted slice | met |
 | Read on the power-down edge, on Q 0.1 ns after the next rise (retention bench, project row) | 8 bits | 8 at every corner | every corner | extracted slice | met |
-| Split ST - SC at SAE, least over every read (patterns bench, project row) | 50 mV | 56.9 mV worst, at fs (tt 86.1, ss 84.5, ff 95.1, sf 78.7); DL - DLB 99.8 mV at fs | every corner | extracted slice | met |
-| PCHB high before any wordline rises (patterns bench, project row) | 50 ps | 78.6 ps worst, at ff (tt 112.9, ss 169.4, sf 133.8, fs 155.2) | every corner | extracted slice | met |
-| Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | 161.1 ps worst, at ff (tt 229.2, ss 421.0, sf 368.5, fs 265.3) | every corner | extracted slice | met |
-| VSSA rise over the read cycles (patterns bench, project row) | 20 mV | 14.0 mV worst, at ff (tt 9.5, ss 6.4, sf 7.5, fs 7.3) | every corner | extracted slice | met |
-| VDDP droop over the read cycles (patterns bench, project row) | 30 mV | 21.8 mV worst, at ff (tt 16.0, ss 12.7, sf 14.0, fs 14.0) | every corner | extracted slice | met |
+| Split ST - SC at SAE, least over every read (patterns bench, project row) | 50 mV | 58.1 mV worst, at fs (tt 87.2, ss 77.6, ff 95.5, sf 79.3); DL - DLB 99.9 mV at fs | every corner | extracted slice | met |
+| PCHB high before any wordline rises (patterns bench, project row) | 50 ps | 78.4 ps worst, at ff (tt 113.3, ss 168.5, sf 135.3, fs 153.3) | every corner | extracted slice | met |
+| Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | 160.7 ps worst, at ff (tt 226.7, ss 415.7, sf 361.8, fs 263.3) | every corner | extracted slice | met |
+| VSSA rise over the read cycles (patterns bench, project row) | 20 mV | 13.8 mV worst, at ff (tt 9.5, ss 6.4, sf 7.5, fs 7.4) | every corner | extracted slice | met |
+| VDDP droop over the read cycles (patterns bench, project row) | 30 mV | 21.8 mV worst, at ff (tt 16.0, ss 12.7, sf 13.6, fs 13.8) | every corner | extracted slice | met |
 | Write margin, mean - 3 sigma, 40 samples (snm bench, project row) | 10% of VDD | 13.6% worst, at fs (tt 26.4, ss 20.8, ff 30.2, sf 33.5) | every corner | schematic cell | met |
 | Hold margin at the settled retention state, mean - 3 sigma, 40 samples (snm bench, project row) | 50 mV | 273.7 mV worst, at fs (tt 582.3, ss 509.3, ff 559.6, sf 437.7) | every corner | schematic cell | met |
 | Retention cell voltage at ff, 1.62 V (snm bench, project row) | 0.9 V | 1.154 V | ff at 1.62 V | schematic cell | met |
 | Inputs 0.1 ns inside setup and hold, written and read back (latch bench, project row) | 4 bits | 4 at every corner | every corner | extracted slice | met |
 | Offset bisection repeated on one draw (offset_repeat bench, project row) | 0.05 mV | 0 mV in 4 samples | tt | extracted slice | met |
+| Power-down current with CLK running in retention (sleep bench, routed sequencer, project row) | 2 uA (stretch) | 1.614 uA | ff | extracted slice | met |
 | The slice alone, written and read through the timing block and row decoder (slice bench, colslice.toml) | 2 bits | 2 at every corner | every corner | extracted slice | met |
 | colslice DRC (Magic and the kit's KLayout deck), LVS (netgen), extraction | clean, matched | clean, matched; 936.8 um2 | | layout | met |
-| Planted faults: a bitline via missing from the layout script, the isolation driven from the precharge clock | caught | both caught (lvs; slice_bits) | | | met |
-| Sequencer outputs unknown after reset (seq bench, Icarus) | 0 outputs | 0 | | RTL and routed gates | met |
-| Sequencer bench around the timed model (seq bench, Icarus) | 0 failed checks | 1: the model drops Q at QCLR's rise, within the 0.1 ns that a read on the PD edge keeps Q | | timed model and RTL | **not met**, pending |
-| Sequencer setup and hold slack, 5% derate (seq_flow bench, OpenROAD) | 0 ns | setup 0.052 ns, hold 0.079 ns at slow; 0.354 and 0.174 ns at fast | slow and fast Liberty | routed | met |
-| Sequencer routing: detailed-route DRC and antenna violations (seq_flow bench) | 0 | 0 | | routed | met |
-| Model agreement and March C- | | not built yet | | | pending |
-
-The sequencer's rows come from `signoff sim` runs of the seq and seq_flow benches
-(build/signoff/seq_bench and seq_flow), not from that CI run. Routed through the kit's OpenROAD
-flow, the sequencer meets timing with the 5% derate at both Liberty corners, each timed alone:
-0.052 ns of setup slack and 0.079 ns of hold slack at the slow corner and 0.354 and 0.174 ns at
-the fast one, with no routing violation.
+| Planted faults: a bitline via missing from the layout, the isolation driven from the precharge clock, the header's fingers by the kit's mult, a settle count of 0 | caught | all four caught (lvs; slice_bits; model_wake_ns; seq_bench) | | | met |
 
 Access at the other corners (printed only): 1.666 ns tt, 1.274 ns ff, 2.316 ns sf, 2.021 ns
-fs. The split, race and rail rows per corner, the offset's systematic part on the drawn slice and the power split by block are in
+fs. The split, race and rail rows per corner, the offset's systematic part on the drawn slice,
+the power split by block and the model's derivation are in
 [docs/design-notes.md](docs/design-notes.md) and [docs/sizing.md](docs/sizing.md).
-`colslice.toml` ends SIGNOFF PASS; `sram32.toml` ends SIGNOFF OPEN: active power and the rows
-of the parts not built yet stand on the pending list, and nothing else fails.
+`colslice.toml` ends SIGNOFF PASS; `sram32.toml` ends SIGNOFF OPEN, with active power, the one
+row still missed, on the pending list and nothing else failing.
 
 ### Run time
 
