@@ -30,6 +30,7 @@ SOURCES = {
     "snm": "schematic cell",
     "pelgrom": "schematic devices",
     "model": "model",
+    "model_blocks": "model",
     "seq": "logic",
     "seq_flow": "routed logic",
 }

@@ -31,8 +31,10 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run @RUN@ (`.ci/run`, which ran `signoff run`
-on `signoff/colslice.toml` and `signoff/sram32.toml` whole). In every run of the macro's benches
+Every figure below comes from the clean-clone CI run of 2026-12-25 at commit 289eff1 (`.ci/run`,
+which ran `signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole); only
+documents, the pending list's wording and one entry of the datasheet generator's table of
+sources changed after it. In every run of the macro's benches
 each colslice is the drawn slice's extracted netlist (wiring capacitance from Magic, 690
 coupling capacitors a slice), while the timing block, the row decoder, the power block, the
 unselected columns and the kit cells at the pins stay schematics with junction areas and
@@ -53,7 +55,7 @@ The [datasheet](docs/datasheet.md) lists every row with its run, and plots the m
 | Bits retained after collapsed-rail and 1 us wakes (retention bench) | 256 bits | 256 at every corner | every corner | extracted slice | met |
 | Power-down current, settled, CLK held (sleep bench, routed sequencer) | 2 uA (stretch 0.5) | 0.746 uA; VDDP 0.211 V, VSSA 0.483 V | ff | extracted slice | met; stretch missed |
 | Active power, alternating reads and writes (power bench, routed sequencer) | 0.6 mW | 0.735 mW | tt | extracted slice | **not met**, pending after four recorded attempts |
-| Model access against a whole-macro transistor read (model bench) | 10% | 3.03% worst, at sf (tt 2.49, ss 1.29, ff 0.88, fs 1.23) | every corner | model; the read on the extracted slice | met |
+| Model access against a whole-macro transistor read (model bench) | 10% | 3.03% worst, at sf (tt 2.55, ss 1.29, ff 0.88, fs 1.23) | every corner | model; the read on the extracted slice | met |
 | March C- on the timed model at 100 MHz (model bench, Icarus) | 160 reads | 160 at every corner | every corner | model | met |
 | Sequencer bench around the timed model (seq bench, Icarus) | 0 failed checks | 0 | | model and RTL | met |
 | Sequencer outputs unknown after reset (seq bench, Icarus) | 0 outputs | 0 | | RTL and routed gates | met |
@@ -87,14 +89,16 @@ row still missed, on the pending list and nothing else failing.
 
 ### Run time
 
-signoff runs eight simulations at a time. In that CI run `.ci/run` took 63.2 minutes on 8
-cores: `colslice.toml` 37 s of wall time and 2 CPU-minutes, `sram32.toml` 62 minutes 22 s and
-394 CPU-minutes. That is over the 60 minutes aimed at. signoff starts the runs in the order of
-the locked rows, so the 33-minute macro bench began only about 33 minutes in, after the five
-patterns runs (26 to 32 minutes each with eight runs sharing the cores), the 200 snm runs and
-the 120 offset samples had been dispatched; the macro bench's end is the run's end. The
-offset samples already cost half of what they did (design notes); what is left to cut lies in
-the patterns and offset benches that run ahead of the macro bench.
+signoff runs eight simulations at a time. In that CI run `.ci/run` took 46.6 minutes on 8 cores:
+`colslice.toml` 31 s of wall time and 1 CPU-minute, `sram32.toml` 44 minutes 46 s and 316
+CPU-minutes (its benches 44 minutes, the two planted faults 45 s). signoff starts the runs in
+the order of the locked rows, so the macro bench (about 27 minutes with the machine loaded)
+began only after the patterns runs, the 200 snm runs and the 120 offset samples had been
+dispatched, about 19 minutes in, and its end is the benches' end. The cuts that brought the run
+under an hour are in the design notes (CI's run time): the patterns, macro and address benches
+at reltol 2e-3, and the planted header fault aimed at a short bench of the model's block decks.
+The run before the header fault moved, at commit 84c642a, took 63.7 minutes, 10 of them in
+that fault's five reruns of the whole model bench.
 
 ## The drawn column slice
 

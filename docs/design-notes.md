@@ -385,6 +385,8 @@ extraction) in place of its schematic, with the other blocks as schematics.
   the data lines' swing reaches the shut amplifier's nodes through the drawn coupling (DL onto
   ST 0.18 fF, DLB onto SC 0.17 fF, and the 4.8 fF between ST and SC) before the slow latch
   decides. The fault is still caught, since the row fails at four corners.
+  Since the slice bench's fixture took the core's loads (below), the fault fails the row at
+  all five corners (scratch copy, `signoff sim signoff/colslice.toml slice`).
 - **The first whole CI run on the drawn slice took 67 minutes and timed out the patterns bench
   at sf** (clean clone, `.ci/run`). With eight runs sharing the cores the sf run passed its
   30-minute allowance; alone it takes about 22. signoff starts runs in the order of the locked
@@ -614,17 +616,25 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
   wordline against about 21 fF. The shorter isolation window cut the split. The model now has
   its own fixture with the core's loads, and the error fell to 1 to 3%. The slice and latch
   benches still use the older fixture; this is open for them.
-- **The planted header fault does not move the model's wake.** With the header's fingers given
-  by the kit's `mult`, the header is one 7 um finger. In copied trees with the patch applied,
-  the restore deck gives 23.5 ns at tt and 24.3 ns at fs against 6.9 and 9.2 ns, just inside the
-  25 ns before the first access, so the model's wake stays at 41.7 and 42.2 ns. The one-io read
-  deck slows less than the whole macro, whose eight slices draw their read current through that
-  one finger: 2.035 against 2.302 ns at tt and 2.492 against 2.820 ns at fs, so the agreement
-  row fails at 11.6% at both (`model_fault_tt`, `model_fault_fs`), and that is the row the fault
-  entry names. At ff it holds at 8.2%. At ss and sf the whole macro's first read never moved Q0,
-  so the bench stops there without a figure, after 7.9 and 8.0 CPU-minutes against about 2 for a
-  clean run. The catch at tt and fs is by 1.6 points only, and the fault costs CI about 23
-  CPU-minutes over the five corners; open.
+- **The planted header fault and where it is caught.** With the header's fingers given by the
+  kit's `mult`, the header is one 7 um finger. In copied trees with the patch applied, the
+  restore deck gives 23.5 ns at tt and 24.3 ns at fs against 6.9 and 9.2 ns, just inside the
+  25 ns before the first access, so the model's wake stays at 41.7 and 42.2 ns there. The
+  one-io read deck slows less than the whole macro, whose eight slices draw their read current
+  through that one finger: 2.035 against 2.302 ns at tt and 2.492 against 2.820 ns at fs, so
+  the agreement row fails at 11.6% at both (`model_fault_tt`, `model_fault_fs`). At ss and sf
+  the whole macro's first read never moved Q0. The fault first named the agreement row, and in
+  the clean-clone CI run of commit 84c642a it was caught, but its five reruns took 10 minutes of
+  the run's end: at ss and sf the whole-macro read's operating point went through gmin stepping
+  for 8 to 10 CPU-minutes, with rshunt or without, and a nodeset on VDDP, noopiter or itl1 = 1000
+  did not shorten it (scratch runs of that deck). The model's own figures now also come from a
+  short bench, `model_blocks` (the block decks and the model, without the whole-macro read),
+  and the fault names the model's wake there: restore takes 33.2 ns at ss and 34.0 ns at sf, so
+  the model's wake is 53.8 and 53.1 ns against 50 (and its access 4.10 and 4.02 ns against 4.0),
+  and the five reruns take under a minute (`signoff sim signoff/sram32.toml model_blocks` on a
+  patched copy, -j 3, 55 s). A whole-macro read that never reaches Q is counted as the circuit's
+  failure: the model bench prints no agreement figure and the row fails, where before the bench
+  stopped with an error.
 - **`matches` is a keyword in Icarus's SystemVerilog**, so a function of that name did not
   compile; it is `addressed`.
 
@@ -671,3 +681,23 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
 - **The model's whole-macro read spent most of its time in the operating point**: about 80 CPU-s
   of 110 at tt went to gmin stepping. `.option rshunt=1e12` in that deck alone lets Newton
   converge directly, in 35 s, with access within 0.02% (1.7342 against 1.7339 ns).
+- **The clean-clone CI runs.** At commit 84c642a (reltol 2e-3 on the three benches, the header
+  fault on the agreement row) `.ci/run` took 63.7 minutes: the benches 51.8 minutes, of which
+  the macro bench started about 23.5 minutes in and took 27, and the faults 10 minutes. At
+  commit 289eff1, with the fault on `model_blocks`, it took 46.6 minutes: the benches 44.0
+  minutes with the macro bench starting about 19 minutes in, and the faults 45 s (316
+  CPU-minutes for `sram32.toml`).
+- **The slice and latch benches ran on stale loads.** Their fixture still carried the first
+  core's wire estimates: no wire on RDWB, 10 fF on the drawn slice's bitlines over its own
+  extraction, 20 fF on each data line against the core's 3 fF, and 8 fF on each wordline
+  against about 21 fF with the other slices' wiring. The model's fixture had been built with
+  the core's loads, so both now include one fixture, `tb/io_fixture.sp`. The slice bench still
+  reads both bits at every corner (`signoff sim signoff/colslice.toml slice --corner
+  tt,ss,ff,sf,fs -j 1 --out build/signoff/v2_slice`), the latch bench all four
+  (`v2_latch`), and the model's agreement at tt moved from 2.49 to 2.55% (`v2_model_tt`).
+- **The split at ss moved with the tolerance.** In the clean-clone run at reltol 2e-3 the
+  least split was 77.6 mV at ss against 84.5 mV at the default (commit 3e3e62c), 8%, while
+  tt, ff, sf and fs moved by 1.5 mV at most and the race and rail rows by 1.3% at most. The
+  split is read at SAE's 50% rise, where ST - SC changes fastest, so it follows where the time
+  steps fall. Its floor of 50 mV is least covered at fs (58.1 mV), which moved by 1.2 mV.
+

@@ -2,8 +2,7 @@
 
 The plan was reviewed twice before design work, by reading the specification and the plan; no
 simulation was run for either review. Each finding below has the fix that the design now carries
-and the bench case or run that shows it. Rows marked "not covered yet" name the part that will
-cover them.
+and the bench case or run that shows it.
 
 ## First review
 
@@ -18,7 +17,7 @@ cover them.
 | R7 | The output latch wakes at random and Q shows stale data. | medium | The output latch is cleared by QCLR, so Q is 0 until the first read after a wake; wake_ns is timed on the Q bits that must rise, and any Q movement before that read fails the bench. | retention bench, both wakes; macro bench. |
 | R8 | No bench reaches the real retention state. | high | The retention bench starts from collapsed rails (.ic with the pattern in the cells, VDDP, bitlines and data lines at 0 V, VSSA raised). | retention bench, first wake, at every corner. |
 | R9 | The SA offset budget used one device's sigma and left out the kit's size factors. | high | Budget with the pair's sigma and the size factors. | pelgrom bench (stretch rows); offset bench, 40 samples at tt, ss and ff; docs/sizing.md. |
-| R10 | The benches cost 270 to 450 CPU-minutes. | medium | Offset on the slice alone, CLK held in retention, short benches. | CI prints each configuration's run time. |
+| R10 | The benches cost 270 to 450 CPU-minutes. | medium | Offset on the slice alone, CLK held in retention, short benches; the model's own figures on a short bench of the block decks, which the planted header fault reruns. | CI prints each configuration's wall and CPU minutes. |
 | R11 | The sleep bench reads falsely low before VDDP and VSSA settle. | medium | The sleep bench runs 120 us with CLK held, averages the last 10 us and refuses a figure while C dV/dt of VDDP or VSSA exceeds 2% of the current. | sleep bench; tests/test_sramcheck.py (settling rule on known signals). |
 | R12 | A transmission-gate input latch on VDDP back-powers VDDP from a high pin in retention. | high | Every input enters VDDP on a gate. | sleep bench with every input held high (vddp_v printed). |
 
@@ -61,4 +60,4 @@ block, the drawn slice) was read against the specification and the landed netlis
 | D2 | CI cannot hold 60 minutes if every new check is a whole-macro run. | medium | The latch and slice benches run on the timing block, the row decoder and one slice; the offset bench bisects once a sample; bypass is on; the model's transistor read is two cycles from .ic; the planted faults rerun the slice's short row, the model bench and the sequencer bench; the patterns, macro and address benches run at reltol 2e-3. | CI's printed wall and CPU minutes for each configuration. |
 | D3 | The 0.54 mW budget is out of reach with the first three levers alone. | high | The budget is set from the fair pattern's measured figure and lists the sequencer's clock. All the levers were tried but the self-timed write wordline cut-off, which cannot save the half-selected bitlines' charge at tt (they reach 0.02 V 0.35 ns after the wordline opens, sooner than a write at sf completes). active_mw stays pending with its analysis. | power bench; budget table in docs/sizing.md; design notes, attempts at missed limits. |
 | D4 | A bitline split overstates what the amplifier sees behind the mux and the isolation device. | high | The split row measures ST - SC at SAE, with DL - DLB printed beside it. | patterns bench, every corner (split_mv, dl_split_mv). |
-| D5 | An isolation fault on the wrong phase only slows the read and can pass. | medium | The planted fault drives RDWB from the PCHB driver's input, so the isolation is open only while PCHB is low and the amplifier never sees its data lines during a read. Scratch runs of the slice's row with the patch applied missed at tt, ff, sf and fs and passed at ss, where the data lines' swing reaches the closed amplifier through coupling. | tests/faults/sa_isolation_on_pchb.patch, run by `signoff run signoff/colslice.toml` against slice_bits. |
+| D5 | An isolation fault on the wrong phase only slows the read and can pass. | medium | The planted fault drives RDWB from the PCHB driver's input, so the isolation is open only while PCHB is low and the amplifier never sees its data lines during a read. Scratch runs of the slice's row with the patch applied first missed at tt, ff, sf and fs and passed at ss, where the data lines' swing reaches the closed amplifier through coupling; with the slice bench's fixture on the core's loads it misses at all five corners. | tests/faults/sa_isolation_on_pchb.patch, run by `signoff run signoff/colslice.toml` against slice_bits. |

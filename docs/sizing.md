@@ -89,8 +89,10 @@ The limit is 0.6 mW at tt (333 uA at 1.8 V). The budget below adds up to 0.54 mW
 that the extracted slice's wiring, which replaces the wire estimates, has about 33 uA of room. The
 measured columns are from the power bench at tt on the schematic, split over the bench's window by
 a scratch copy of its deck with a 0 V source in each block's supply (design notes, attempts at
-missed limits). The sequencer runs co-simulated in the benches; as kit cells its clock pin and
-first flops will draw about 20 uA more.
+missed limits). The power bench now runs the routed sequencer as kit cells, whose clock pin,
+clock gate and flops took 13 uA more (0.711 to 0.735 mW, `signoff sim signoff/sram32.toml power
+--corner tt -j 1 --out build/signoff/power_cells`, and the same in the clean-clone CI run of the
+README), against the 20 uA budgeted.
 
 | block | first core, fair pattern | schematic slice | drawn slice | budget |
 |---|---|---|---|---|
@@ -101,7 +103,7 @@ first flops will draw about 20 uA more.
 | unselected columns: precharge | 45 uA | 29 uA | 25 uA | 22 uA |
 | rowdec | 26 uA | 26 uA | 28 uA | 20 uA |
 | power block and Q path (Q gates driving the pins) | 15 uA | 15 uA | 13 uA | 15 uA |
-| sequencer clock as kit cells | | | | 20 uA |
+| sequencer clock as kit cells | | | 13 uA, not in the total | 20 uA |
 | total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 393 uA (0.708 mW) | 297 uA (0.535 mW) |
 
 The drawn-slice column is the power bench at tt with the slice's extracted netlist, the race fix
