@@ -64,3 +64,8 @@ The crossings find two lows that no named corner shows. The read margin is least
 1.3 points of the named fs corner (14.9% against 13.6%). The hold margin in retention and the
 retention cell voltage are least at the named fs corner, where the diode's VSSA is highest.
 The retention cell voltage at ff with the lowest supply, the row the plan sets, is 1.154 V.
+
+The latch and slice columns above were run on the slice fixture's first wire loads. That
+fixture has since taken the core's loads (design notes, the sequencer's cells in the power
+benches), and both benches read every bit at the five named corners on it; the crossings were
+not rerun with it.
