@@ -239,9 +239,9 @@ def test_split_known_answer_and_sign_rule():
         set_split(w, bit, 10.0, 1.50, 1.65, 1.4, 1.6)   # 0s with 150 mV
     for bit in (0, 1, 3, 4, 5, 6, 7):
         set_split(w, bit, 30.0, 1.50, 1.65, 1.4, 1.6)
-    split, line = sc.split_at_sense(w, READS, VDD, 10.0)
-    assert split == pytest.approx(50.0, abs=0.01)
-    assert line == pytest.approx(80.0, abs=0.01)
+    splits = sc.split_at_sense(w, READS, VDD, 10.0)
+    assert splits["one"] == pytest.approx((100.0, 200.0), abs=0.01)
+    assert splits["zero"] == pytest.approx((50.0, 80.0), abs=0.01)
 
 
 def test_split_is_negative_for_a_wrong_side():
@@ -250,20 +250,41 @@ def test_split_is_negative_for_a_wrong_side():
         for bit in range(8):
             set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
     set_split(w, 0, 10.0, 1.60, 1.70, 1.45, 1.65)      # a 1 read with SC above ST
-    split, line = sc.split_at_sense(w, READS, VDD, 10.0)
-    assert split == pytest.approx(-100.0, abs=0.01)
-    assert line == pytest.approx(-200.0, abs=0.01)
+    splits = sc.split_at_sense(w, READS, VDD, 10.0)
+    assert splits["one"] == pytest.approx((-100.0, -200.0), abs=0.01)
+    assert splits["zero"] == pytest.approx((150.0, 200.0), abs=0.01)
 
 
-def test_split_picks_the_least_read_in_either_order():
+def test_split_picks_the_least_read_of_each_bit_in_either_order():
+    reads = [{"t_clk": 10.0, "addr": 3, "expect": 0x01, "group": "cb"},
+             {"t_clk": 30.0, "addr": 4, "expect": 0x02, "group": "cb"}]
     w = margin_waves()
     for t0 in (10.0, 30.0):
         for bit in range(8):
             set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
-    set_split(w, 0, 10.0, 1.68, 1.60, 1.65, 1.45)      # 80 mV in the first read
-    set_split(w, 6, 30.0, 1.50, 1.53, 1.50, 1.60)      # 30 mV in the second
-    assert sc.split_at_sense(w, READS, VDD, 10.0)[0] == pytest.approx(30.0, abs=0.01)
-    assert sc.split_at_sense(w, READS[::-1], VDD, 10.0)[0] == pytest.approx(30.0, abs=0.01)
+    set_split(w, 0, 10.0, 1.68, 1.60, 1.65, 1.45)      # a 1 with 80 mV in the first read
+    set_split(w, 1, 30.0, 1.64, 1.60, 1.65, 1.45)      # a 1 with 40 mV in the second
+    set_split(w, 5, 10.0, 1.50, 1.56, 1.50, 1.60)      # a 0 with 60 mV in the first
+    set_split(w, 6, 30.0, 1.50, 1.53, 1.50, 1.60)      # a 0 with 30 mV in the second
+    for order in (reads, reads[::-1]):
+        splits = sc.split_at_sense(w, order, VDD, 10.0)
+        assert splits["one"][0] == pytest.approx(40.0, abs=0.01)
+        assert splits["zero"][0] == pytest.approx(30.0, abs=0.01)
+    w["v(xcore.xslice1.xsa_st)"][(M >= 30.0) & (M < 34.0)] = 1.70
+    w["v(xcore.xslice0.xsa_st)"][(M >= 10.0) & (M < 14.0)] = 1.62
+    for order in (reads, reads[::-1]):
+        assert sc.split_at_sense(w, order, VDD, 10.0)["one"][0] == pytest.approx(20.0, abs=0.01)
+
+
+def test_split_fails_without_a_read_of_each_bit():
+    reads = [{"t_clk": 10.0, "addr": 3, "expect": 0x00, "group": "cb"},
+             {"t_clk": 30.0, "addr": 4, "expect": 0x00, "group": "cb"}]
+    w = margin_waves()
+    for t0 in (10.0, 30.0):
+        for bit in range(8):
+            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    with pytest.raises(sc.CheckError, match="no read of a one"):
+        sc.split_at_sense(w, reads, VDD, 10.0)
 
 
 def test_split_times_the_rise_of_sae_not_its_fall():
@@ -274,7 +295,7 @@ def test_split_times_the_rise_of_sae_not_its_fall():
     set_split(w, 0, 10.0, 1.65, 1.5, 1.6, 1.4)
     # bit 3 reads a 0: 20 mV at SAE's 50% rise (11.1 ns), 300 mV once the latch resolves
     w["v(xcore.xslice3.xsa_sc)"] = np.select([M < 10.9, M < 11.3], [1.65, 1.52], 1.80)
-    assert sc.split_at_sense(w, READS[:1], VDD, 10.0)[0] == pytest.approx(20.0, abs=0.01)
+    assert sc.split_at_sense(w, READS[:1], VDD, 10.0)["zero"][0] == pytest.approx(20.0, abs=0.01)
     w["v(xcore.sae)"] = np.zeros_like(M)
     with pytest.raises(sc.CheckError, match="SAE"):
         sc.split_at_sense(w, READS[:1], VDD, 10.0)
@@ -349,7 +370,8 @@ def test_margins_fail_on_a_missing_vector():
         for bit in range(8):
             set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
     w["v(xcore.wl1)"] = pulse(10.5, 14.5)
-    assert set(sc.margins(expect, w, VDD)) == {"split_mv", "dl_split_mv", "pchb_to_wl_ps",
+    assert set(sc.margins(expect, w, VDD)) == {"split_mv", "dl_split_mv", "split_one_mv",
+                                               "split_zero_mv", "pchb_to_wl_ps",
                                                "wl_to_pchb_ps", "vssa_rise_mv",
                                                "vddp_droop_mv"}
     for name in ("v(xcore.vssa)", "v(xcore.xslice7.xsa_sc)", "v(xcore.wl12)", "v(xcore.dlb4)"):

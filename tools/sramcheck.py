@@ -259,23 +259,29 @@ def real_reads(expect):
 
 
 def split_at_sense(waves, reads, vdd, period):
-    """Least ST - SC at SAE's rise over every read and bit, positive toward the expected
-    bit (a 1 leaves DL and ST high), and DL - DLB at that same read and bit, in mV."""
-    worst = None
+    """Least ST - SC at SAE's rise over every read and bit, by the bit read ("one", "zero"),
+    positive toward the expected bit (a 1 leaves DL and ST high), each with DL - DLB at that
+    same read and bit, in mV."""
+    worst = {}
     for read in reads:
         t0 = clock_rise(waves, read["t_clk"], vdd)
         t = crossing(waves, "v(xcore.sae)", SAE_DECIDE * vdd, True, t0, t0 + period)
         if t is None:
             raise CheckError(f"SAE did not rise in the read at {t0:.2f} ns")
         for bit in range(8):
-            sign = 1 if (read["expect"] >> bit) & 1 else -1
+            one = (read["expect"] >> bit) & 1
+            sign = 1 if one else -1
             split = sign * (sample(waves, sense_node(bit, "st"), t)
                             - sample(waves, sense_node(bit, "sc"), t))
             line = sign * (sample(waves, f"v(xcore.dl{bit})", t)
                            - sample(waves, f"v(xcore.dlb{bit})", t))
-            if worst is None or split < worst[0]:
-                worst = (split, line)
-    return worst[0] * 1e3, worst[1] * 1e3
+            polarity = "one" if one else "zero"
+            if polarity not in worst or split < worst[polarity][0]:
+                worst[polarity] = (split, line)
+    for polarity in ("one", "zero"):
+        if polarity not in worst:
+            raise CheckError(f"no read of a {polarity} to take a split from")
+    return {key: (split * 1e3, line * 1e3) for key, (split, line) in worst.items()}
 
 
 def race_margins(waves, vdd):
@@ -318,7 +324,10 @@ def margins(expect, waves, vdd):
     period = expect["period_ns"]
     reads = real_reads(expect)
     out = {}
-    out["split_mv"], out["dl_split_mv"] = split_at_sense(waves, reads, vdd, period)
+    splits = split_at_sense(waves, reads, vdd, period)
+    out["split_mv"], out["dl_split_mv"] = min(splits.values())
+    out["split_one_mv"] = splits["one"][0]
+    out["split_zero_mv"] = splits["zero"][0]
     out["pchb_to_wl_ps"], out["wl_to_pchb_ps"] = race_margins(waves, vdd)
     out["vssa_rise_mv"], out["vddp_droop_mv"] = rail_bounce(waves, reads, vdd, period)
     return out
