@@ -27,6 +27,7 @@ SOURCES = {
     "offset": "extracted slice",
     "offset_repeat": "extracted slice",
     "slice": "extracted slice",
+    "coupling": "extracted slice",
     "snm": "schematic cell",
     "pelgrom": "schematic devices",
     "model": "model",
