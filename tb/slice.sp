@@ -13,7 +13,7 @@ vstim_a3 s_a3 0 0
 vstim_a4 s_a4 0 0
 
 .control
-save v(q0) v(vio)
+save v(q0) v(vio) v(sae) v(xslice0.xsa_st) v(xslice0.xsa_sc)
 tran 0.1n 62n 0 0.5n
 
 * Q strobed 0.2 ns before the rise after each read
@@ -23,5 +23,18 @@ meas tran read0 find v(q0) at=59.8n
 let bits = (read1 gt 0.8*vs) + (read0 lt 0.2*vs)
 echo "reads: Q $&read1 V then $&read0 V"
 echo "bits_correct = $&bits"
+
+* split at SAE's 50% rise in each read, toward the bit read
+let half = 0.5*vs
+meas tran sae1 when v(sae)=$&half rise=1 td=30n
+meas tran sae0 when v(sae)=$&half rise=1 td=50n
+meas tran st1 find v(xslice0.xsa_st) at=$&sae1
+meas tran sc1 find v(xslice0.xsa_sc) at=$&sae1
+meas tran st0 find v(xslice0.xsa_st) at=$&sae0
+meas tran sc0 find v(xslice0.xsa_sc) at=$&sae0
+let one = 1000*(st1 - sc1)
+let zero = 1000*(sc0 - st0)
+echo "split_one_mv = $&one"
+echo "split_zero_mv = $&zero"
 .endc
 .end
