@@ -4,15 +4,16 @@
 * DL at 0 V would leave ST or SC near |Vtp| and the S or R inverter conducting
 xit ST RDWB DL VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xic SC RDWB DLB VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* NMOS pair, 8/0.5 a side as two halves for common centroid (offset budget)
-xnt0 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xnt1 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xnc0 SC ST TAIL VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xnc1 SC ST TAIL VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-* PMOS pair, 4/0.5 a side: at L = 1 the latch regenerated with a 7 ns time
-* constant at ss near its trip point; 0.5 keeps the offset budget (docs/sizing.md)
-xpt ST SC VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xpc SC ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* NMOS pair, 4/0.5 a side as two halves for common centroid. The offset budget
+* of about 6 mV sigma sets the area, and no more: every read recharges it
+xnt0 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnt1 ST SC TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc0 SC ST TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc1 SC ST TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS pair, 2/0.5 a side: at L = 1 the latch regenerated with a 7 ns time
+* constant at ss near its trip point
+xpt ST SC VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc SC ST VDDP VDDP sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * reset of ST and SC once SAE has fallen and while PCHB is low: without it the
 * latch held its last decision against the isolation devices, and at ss the
 * low node was still near 0.8 V at the next sense. SAE drives the inner
@@ -22,7 +23,8 @@ xrt1 rt SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xrt0 ST PCHB rt VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc1 rc SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc0 SC PCHB rc VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail, sized for the decision time
+* tail, half its old width with the pair: the decision stays well inside the
+* access time at ss, and SAE carries 5 um of gate a column
 xtl TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * set/reset sense, equal loads on ST and SC. Skewed to trip near 1 V: a
 * common-mode dip of the latch (both nodes near Vtn at ss) then drives S and R
