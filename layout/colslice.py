@@ -1,105 +1,84 @@
 """Column slice of sram32x8, drawn on klayout.db under sky130A logic rules."""
 import math
+import re
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# every device of the slice: type, w, l, drain, gate, source (um, as in ip/)
-DEVICES = {
-    # bit cell, left half; the right half swaps BL for BLB and Q for QB
-    "xpg": ("n", 0.42, 0.15, "BL", "WL", "Q"),
-    "xpd": ("n", 0.84, 0.15, "Q", "QB", "VSSA"),
-    "xpu": ("p", 0.42, 0.15, "Q", "QB", "VDD"),
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ["ip/bitcell.sp", "ip/column.sp", "ip/wdriver.sp", "ip/senseamp.sp"]
 
-    # column: precharge, equalizer, mux half
-    "xpc0": ("p", 1.0, 0.15, "BL", "PCHB", "VDDP"),
-    "xpc1": ("p", 1.0, 0.15, "BLB", "PCHB", "VDDP"),
-    "xeq": ("p", 0.5, 0.15, "BL", "PCHB", "BLB"),
-    "xmn0": ("n", 1.0, 0.15, "BL", "SEL", "DL"),
-    "xmp0": ("p", 1.0, 0.15, "BL", "SELB", "DL"),
-    "xmn1": ("n", 1.0, 0.15, "BLB", "SEL", "DLB"),
-    "xmp1": ("p", 1.0, 0.15, "BLB", "SELB", "DLB"),
+
+def read_sizes():
+    """Type, w and l of every transistor in the block netlists, by instance name."""
+    sizes = {}
+    for name in NETLISTS:
+        for line in (ROOT / name).read_text().splitlines():
+            fields = line.split()
+            if len(fields) < 6 or not fields[5].startswith("sky130_fd_pr__"):
+                continue
+            kind = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}[fields[5]]
+            values = dict(re.findall(r"(\w+)=([\d.]+)", line))
+            if fields[0] in sizes:
+                raise ValueError(f"{fields[0]} is named twice in the block netlists")
+            sizes[fields[0]] = (kind, float(values["w"]), float(values["l"]))
+    return sizes
+
+
+SIZES = read_sizes()
+
+# drain, gate, source of each periphery device, as in ip/
+NETS = {
+    # column
+    "xpc0": ("BL", "PCHB", "VDDP"), "xpc1": ("BLB", "PCHB", "VDDP"), "xeq": ("BL", "PCHB", "BLB"),
+    "xmn0": ("BL", "SEL", "DL"), "xmp0": ("BL", "SELB", "DL"),
+    "xmn1": ("BLB", "SEL", "DLB"), "xmp1": ("BLB", "SELB", "DLB"),
 
     # write driver
-    "xcn": ("n", 0.42, 0.15, "LCLKB", "LCLK", "VSS"),
-    "xcp": ("p", 0.84, 0.15, "LCLKB", "LCLK", "VDDP"),
-    "xdp7": ("p", 0.42, 0.15, "D1", "D", "VDDP"),
-    "xdn7": ("n", 0.42, 0.15, "D1", "D", "VSS"),
-    "xdp8": ("p", 0.42, 0.15, "D2", "D1", "VDDP"),
-    "xdn8": ("n", 0.42, 0.15, "D2", "D1", "VSS"),
-    "xip0": ("p", 0.84, 0.15, "XI1", "D2", "VDDP"),
-    "xip1": ("p", 0.84, 0.15, "X", "LCLK", "XI1"),
-    "xin1": ("n", 0.42, 0.15, "X", "LCLKB", "XI0"),
-    "xin0": ("n", 0.42, 0.15, "XI0", "D2", "VSS"),
-    "xdn": ("n", 0.42, 0.15, "DT", "X", "VSS"),
-    "xdp": ("p", 0.84, 0.15, "DT", "X", "VDDP"),
-    "xfp0": ("p", 0.42, 0.15, "XF1", "DT", "VDDP"),
-    "xfp1": ("p", 0.42, 0.15, "X", "LCLKB", "XF1"),
-    "xfn1": ("n", 0.42, 0.15, "X", "LCLK", "XF0"),
-    "xfn0": ("n", 0.42, 0.15, "XF0", "DT", "VSS"),
-    "xen": ("n", 0.42, 0.15, "DF", "DT", "VSS"),
-    "xep": ("p", 0.84, 0.15, "DF", "DT", "VDDP"),
-    "xw1a": ("n", 2.0, 0.15, "DLB", "WEN", "W1"),
-    "xw1b": ("n", 2.0, 0.15, "W1", "DT", "VSS"),
-    "xw0a": ("n", 2.0, 0.15, "DL", "WEN", "W0"),
-    "xw0b": ("n", 2.0, 0.15, "W0", "DF", "VSS"),
-    "xh0": ("p", 0.84, 0.15, "DL", "DLB", "VDDP"),
-    "xh1": ("p", 0.84, 0.15, "DLB", "DL", "VDDP"),
+    "xcn": ("LCLKB", "LCLK", "VSS"), "xcp": ("LCLKB", "LCLK", "VDDP"),
+    "xdp7": ("D1", "D", "VDDP"), "xdn7": ("D1", "D", "VSS"),
+    "xdp8": ("D2", "D1", "VDDP"), "xdn8": ("D2", "D1", "VSS"),
+    "xip0": ("XI1", "D2", "VDDP"), "xip1": ("X", "LCLK", "XI1"),
+    "xin1": ("X", "LCLKB", "XI0"), "xin0": ("XI0", "D2", "VSS"),
+    "xdn": ("DT", "X", "VSS"), "xdp": ("DT", "X", "VDDP"),
+    "xfp0": ("XF1", "DT", "VDDP"), "xfp1": ("X", "LCLKB", "XF1"),
+    "xfn1": ("X", "LCLK", "XF0"), "xfn0": ("XF0", "DT", "VSS"),
+    "xen": ("DF", "DT", "VSS"), "xep": ("DF", "DT", "VDDP"),
+    "xw1a": ("DLB", "WEN", "W1"), "xw1b": ("W1", "DT", "VSS"),
+    "xw0a": ("DL", "WEN", "W0"), "xw0b": ("W0", "DF", "VSS"),
+    "xh0": ("DL", "DLB", "VDDP"), "xh1": ("DLB", "DL", "VDDP"),
 
     # sense amplifier
-    "xit": ("p", 1.0, 0.15, "ST", "RDWB", "DL"),
-    "xic": ("p", 1.0, 0.15, "SC", "RDWB", "DLB"),
-    "xnt0": ("n", 4.0, 0.5, "ST", "SC", "TAIL"),
-    "xnt1": ("n", 4.0, 0.5, "ST", "SC", "TAIL"),
-    "xnc0": ("n", 4.0, 0.5, "SC", "ST", "TAIL"),
-    "xnc1": ("n", 4.0, 0.5, "SC", "ST", "TAIL"),
-    "xpt": ("p", 4.0, 0.5, "ST", "SC", "VDDP"),
-    "xpc": ("p", 4.0, 0.5, "SC", "ST", "VDDP"),
-    "xrt1": ("p", 2.0, 0.15, "rt", "SAE", "VDDP"),
-    "xrt0": ("p", 2.0, 0.15, "ST", "PCHB", "rt"),
-    "xrc1": ("p", 2.0, 0.15, "rc", "SAE", "VDDP"),
-    "xrc0": ("p", 2.0, 0.15, "SC", "PCHB", "rc"),
-    "xtl": ("n", 6.0, 0.15, "TAIL", "SAE", "VSS"),
-    "xsn": ("n", 0.42, 0.15, "S", "SC", "VSS"),
-    "xsp": ("p", 3.0, 0.15, "S", "SC", "VDDP"),
-    "xrn": ("n", 0.42, 0.15, "R", "ST", "VSS"),
-    "xrp": ("p", 3.0, 0.15, "R", "ST", "VDDP"),
-    "xrbn": ("n", 2.0, 0.15, "RB", "R", "VSS"),
-    "xrbp": ("p", 2.0, 0.15, "RB", "R", "VDDP"),
-    "xlen": ("n", 1.0, 0.15, "LEB", "LE", "VSS"),
-    "xlep": ("p", 2.0, 0.15, "LEB", "LE", "VDDP"),
-    "xls2": ("n", 2.0, 0.15, "LB", "LE", "LS1"),
-    "xls1": ("n", 2.0, 0.15, "LS1", "S", "LS0"),
-    "xls0": ("n", 2.0, 0.15, "LS0", "RB", "VSS"),
-    "xlr2": ("p", 6.0, 0.15, "LB", "LEB", "LR1"),
-    "xlr1": ("p", 6.0, 0.15, "LR1", "RB", "LR0"),
-    "xlr0": ("p", 6.0, 0.15, "LR0", "S", "VDDP"),
-    "xclr": ("n", 1.0, 0.15, "L", "QCLR", "VSS"),
-    "xkn0": ("n", 0.42, 1.0, "LB", "L", "VSS"),
-    "xkp0": ("p", 0.42, 1.0, "LB", "L", "VDDP"),
-    "xkn1": ("n", 0.42, 0.15, "L", "LB", "VSS"),
-    "xkp1": ("p", 0.42, 0.15, "L", "LB", "VDDP"),
-    "xqn": ("n", 3.0, 0.15, "QI", "LB", "VSS"),
-    "xqp": ("p", 4.0, 0.15, "QI", "LB", "VDDP"),
+    "xit": ("ST", "RDWB", "DL"), "xic": ("SC", "RDWB", "DLB"),
+    "xnt0": ("ST", "SC", "TAIL"), "xnt1": ("ST", "SC", "TAIL"),
+    "xnc0": ("SC", "ST", "TAIL"), "xnc1": ("SC", "ST", "TAIL"),
+    "xpt": ("ST", "SC", "VDDP"), "xpc": ("SC", "ST", "VDDP"),
+    "xrt1": ("rt", "SAE", "VDDP"), "xrt0": ("ST", "PCHB", "rt"),
+    "xrc1": ("rc", "SAE", "VDDP"), "xrc0": ("SC", "PCHB", "rc"),
+    "xtl": ("TAIL", "SAE", "VSS"),
+    "xsn": ("S", "SC", "VSS"), "xsp": ("S", "SC", "VDDP"),
+    "xrn": ("R", "ST", "VSS"), "xrp": ("R", "ST", "VDDP"),
+    "xrbn": ("RB", "R", "VSS"), "xrbp": ("RB", "R", "VDDP"),
+    "xlen": ("LEB", "LE", "VSS"), "xlep": ("LEB", "LE", "VDDP"),
+    "xls2": ("LB", "LE", "LS1"), "xls1": ("LS1", "S", "LS0"), "xls0": ("LS0", "RB", "VSS"),
+    "xlr2": ("LB", "LEB", "LR1"), "xlr1": ("LR1", "RB", "LR0"), "xlr0": ("LR0", "S", "VDDP"),
+    "xclr": ("L", "QCLR", "VSS"),
+    "xkn0": ("LB", "L", "VSS"), "xkp0": ("LB", "L", "VDDP"),
+    "xkn1": ("L", "LB", "VSS"), "xkp1": ("L", "LB", "VDDP"),
+    "xqn": ("QI", "LB", "VSS"), "xqp": ("QI", "LB", "VDDP"),
 }
 
-# fingers of the wider devices, each finger a device of w / fingers
-FINGERS = {"xtl": 2, "xpt": 2, "xpc": 2, "xlr0": 2, "xlr1": 2, "xlr2": 2}
+# Dummies at the ends of the pairs, at the pair's own length and finger width. Every terminal
+# of a dummy must be on one net for LVS to drop it, and the NMOS dummy shares its diffusion
+# with the pair's outer TAIL contacts, so its gate is on TAIL, not on VSS.
+DUMMIES = {"dn": ("xnt0", "TAIL", "TAIL"), "dp": ("xpt", "VDDP", "VDDP")}
 
-# dummies at the ends of the amplifier's pairs, every terminal on the rail; LVS drops them
-DUMMIES = {
-    "dummy_n": ("n", 4.0, 0.5, "VSS", "VSS", "VSS"),
-    "dummy_p": ("p", 2.0, 0.5, "VDDP", "VDDP", "VDDP"),
-}
-
-
-def device(name):
-    """Type, finger width, length, drain, gate, source of one drawn finger."""
-    if name in DUMMIES:
-        return DUMMIES[name]
-    kind, w, l, drain, gate, source = DEVICES[name]
-    return kind, w / FINGERS.get(name, 1), l, drain, gate, source
-
+# devices drawn as mirror images of each other across the slice's centre
+MIRRORED = [("xit", "xic"), ("xrt0", "xrc0"), ("xrt1", "xrc1"), ("xrn", "xsn"), ("xrp", "xsp"),
+            ("xnt0", "xnc0"), ("xnt0", "xnt1"), ("xnc0", "xnc1"), ("xpt", "xpc"),
+            ("xpc0", "xpc1"), ("xmn0", "xmn1"), ("xmp0", "xmp1"), ("xh0", "xh1"),
+            ("xw0a", "xw1a"), ("xw0b", "xw1b"), ("xdn", "xen"), ("xdp", "xep")]
 
 # layers (GDS layer, datatype)
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
@@ -108,9 +87,17 @@ MET1, VIA, MET2, VIA2, MET3 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 TEXT = {MET1: (68, 5), MET2: (69, 5)}
 
-# column pitch of contacts and gates in the periphery: room for a 0.26 um met1 stub each
+# periphery grid: 25 slots of 0.45 um across the 11.8 um slice, slot 12 on its centre line
 PITCH = 0.45
+SLOTS = 25
 TRACK = 0.5
+EDGE = 0.47
+PAD = 0.33
+MIN_WIDTH = 0.42
+
+
+def slot_x(slot):
+    return 0.5 + slot * PITCH
 
 
 class Drawing:
@@ -165,9 +152,9 @@ def bitcell(layout):
     """6T cell, 5.9 x 1.64 um, edge contacts shared with the mirrored neighbours."""
     cell = layout.create_cell("bitcell")
     d = Drawing(layout, cell)
-    _, wpg, lpg, *_ = DEVICES["xpg"]
-    _, wpd, l, *_ = DEVICES["xpd"]
-    _, wpu, lpu, *_ = DEVICES["xpu"]
+    _, wpg, lpg = SIZES["xpg"]
+    _, wpd, l = SIZES["xpd"]
+    _, wpu, lpu = SIZES["xpu"]
     if lpu != l:
         raise ValueError("pullup and pulldown share their gate poly: give them one length")
     height = 1.64
@@ -292,318 +279,386 @@ def strap(layout, width, well, lines):
     return cell
 
 
-def strip_columns(row, sequence):
-    """Contacts and gates of one diffusion strip on the slot grid; None is a series node."""
-    devices = [device(name) for name in sequence[1::2]]
-    if {dev[0] for dev in devices} != {row} or len({dev[1] for dev in devices}) != 1:
-        raise ValueError(f"strip {sequence} mixes types or widths")
-    if sequence[0] is None or sequence[-1] is None:
-        raise ValueError(f"strip {sequence} must end on contacts")
-    for i in range(1, len(sequence), 2):
-        _, _, _, drain, _, source = device(sequence[i])
-        ends = {sequence[i - 1], sequence[i + 1]} - {None}
-        if not ends <= {drain, source}:
-            raise ValueError(f"{sequence[i]} drawn between {ends}, not {drain} and {source}")
-    for i in range(2, len(sequence) - 1, 2):
-        if sequence[i] is None:
-            left, right = device(sequence[i - 1]), device(sequence[i + 1])
-            if len({left[3], left[5]} & {right[3], right[5]}) != 1:
-                raise ValueError(f"{sequence[i - 1]} and {sequence[i + 1]} share no single node")
+# ---------------------------------------------------------------- floorplan
 
-    def slots(distance):
-        return math.ceil(distance / PITCH - 1e-6)
+# Each tier bottom up: rails, rows and the tracks between them. A row lists its strips as
+# (first slot, contacts and devices), None for a shared node without contact; a device named
+# n times is drawn as n fingers of w / n. A track is a net, (net, first slot, last slot) to
+# draw it at least that long, or a list of such at one height; None leaves a track free.
 
-    # (slot, kind, net, length, stagger)
-    columns = [(0, "c", sequence[0], 0.17, 0)]
-    for i, item in enumerate(sequence[1:], 1):
-        slot, _, _, size, stagger = columns[-1]
-        if i % 2:
-            _, _, l, _, gate, _ = device(item)
-            if sequence[i - 1] is None:
-                columns.append((slot + slots((size + l) / 2 + 0.21), "g", gate, l, 1 - stagger))
-            else:
-                columns.append((slot + slots(0.14 + l / 2), "g", gate, l, 0))
-        elif item is not None:
-            columns.append((slot + slots(0.14 + size / 2), "c", item, 0.17, 0))
-    return columns, devices[0][1]
-
-
-def order_tracks(nets, height, below, matched):
-    """Groups of nets bottom up, every pair in below kept in order; a matched group is one."""
-    unit = {net: (net,) for net in nets}
-    for group in matched:
-        for net in group:
-            unit[net] = tuple(group)
-    units = set(unit.values())
-    after = {u: set() for u in units}
-    for a, b in below:
-        if unit[a] == unit[b]:
-            if unit[a].index(a) > unit[a].index(b):
-                raise ValueError(f"matched group {unit[a]} puts {a} over {b}")
-        else:
-            after[unit[a]].add(unit[b])
-    waiting = {u: sum(u in later for later in after.values()) for u in units}
-    order = []
-    while units:
-        ready = [u for u in units if waiting[u] == 0]
-        if not ready:
-            raise ValueError(f"track order has a cycle among {sorted(units)}")
-        first = min(ready, key=lambda u: (sum(map(height, u)) / len(u), u))
-        units.remove(first)
-        order.append(first)
-        for later in after[first]:
-            waiting[later] -= 1
-    return order
-
-
-def tier(d, y0, width, strips, spines, matched=()):
-    """Periphery tier across the slice: VSS rail, NMOS row, PMOS row, VDDP rail.
-
-    Both rows share one grid of slots, and an int in a row's list skips that many slots.
-    Where the rows share a slot, the NMOS column's met2 track must lie below the PMOS
-    column's, so the tracks are ordered to suit.
-    """
-    count = int((width - 0.99) / PITCH + 1e-6) + 1
-    origin = (width - (count - 1) * PITCH) / 2
-    cursor = {"n": 0, "p": 0}
-    placed = []
-    for row, sequence in strips:
-        if isinstance(sequence, int):
-            cursor[row] += sequence
-            continue
-        columns, w = strip_columns(row, sequence)
-        start = cursor[row]
-        placed.append((row, w, [(origin + (start + c[0]) * PITCH, start + c[0]) + c[1:]
-                                for c in columns]))
-        cursor[row] = start + columns[-1][0] + 2
-    for row, used in cursor.items():
-        if used - 1 > count:
-            raise ValueError(f"{row} row needs {used - 1} slots of {count}")
-    wn = max(s[1] for s in placed if s[0] == "n")
-    wp = max(s[1] for s in placed if s[0] == "p")
-    rails = {"n": "VSS", "p": "VDDP"}
-    nets = sorted({c[3] for s in placed for c in s[2]} - set(rails.values()))
-
-    for gap in [2.4 + TRACK * i for i in range(len(nets) + 1)]:
-        fit = arrange(y0, placed, nets, rails, wn, wp, gap, matched)
-        if fit:
-            break
-    else:
-        raise ValueError(f"no track order fits the tier at y = {y0:.2f}")
-    y_ntop, y_pbot, tracks, terminals = fit
-    y_ntap = y_pbot + wp + 0.3
-    y_vddp = y_ntap + 0.17
-    reach = {net: [] for net in nets}
-
-    for row, w, columns in placed:
-        bottom = y_ntop - w if row == "n" else y_pbot
-        d.box(DIFF, columns[0][0] - 0.145, bottom, columns[-1][0] + 0.145, bottom + w)
-        for x, slot, kind, net, l, stagger in columns:
-            span = terminals[row, slot]
-            if kind == "c":
-                ys = contact_rows(bottom, w)
-                for y in ys:
-                    d.square(LICON, x, y, 0.17)
-                    d.square(MCON, x, y, 0.17)
-                d.box(LI, x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)
-            else:
-                pad = (span[0] + span[1]) / 2
-                if row == "n":
-                    d.box(POLY, x - l / 2, bottom - 0.13, x + l / 2, pad)
-                else:
-                    d.box(POLY, x - l / 2, pad, x + l / 2, bottom + w + 0.13)
-                d.poly_contact(x, pad, max(l, 0.27) / 2)
-                d.mcon(x, pad)
-            if net == rails[row]:
-                rail = (y0, y0 + 0.48) if row == "n" else (y_vddp - 0.24, y_vddp + 0.24)
-                d.box(MET1, x - 0.13, min(span[0], rail[0]), x + 0.13, max(span[1], rail[1]))
-            elif net in rails.values():
-                raise ValueError(f"{net} on the wrong row at x = {x:.2f}")
-            else:
-                y = tracks[net]
-                d.box(MET1, x - 0.13, min(span[0], y - 0.16), x + 0.13, max(span[1], y + 0.16))
-                d.via(x, y, "y", "x")
-                reach[net].append(x)
-
-    # tracks, and the via2 of each met3 spine that reaches them
-    for net in nets:
-        if net in spines:
-            d.via2(spines[net], tracks[net], "x")
-            reach[net] += [spines[net] - 0.04, spines[net] + 0.04]
-    for group in matched:
-        for a, b in zip(group, reversed(group)):
-            reach[a] = reach[b] = reach[a] + reach[b]
-    spans = {}
-    for net, xs in reach.items():
-        spans[net] = (min(xs) - 0.16, max(xs) + 0.16)
-        d.box(MET2, spans[net][0], tracks[net] - 0.14, spans[net][1], tracks[net] + 0.14)
-
-    # rails with their tap rows, wells and implants
-    d.box(MET1, 0, y0, width, y0 + 0.48)
-    d.box(MET1, 0, y_vddp - 0.24, width, y_vddp + 0.24)
-    taps = [0.55 + 0.5 * i for i in range(int((width - 1.1) / 0.5) + 1)]
-    for y in (y0 + 0.07, y_ntap):
-        d.box(TAP, taps[0] - 0.25, y, taps[-1] + 0.25, y + 0.34)
-        d.box(LI, taps[0] - 0.165, y + 0.085, taps[-1] + 0.165, y + 0.255)
-        for x in taps:
-            d.square(LICON, x, y + 0.17, 0.17)
-            d.square(MCON, x, y + 0.17, 0.17)
-    d.box(PSDM, 0, y0 - 0.055, width, y0 + 0.535)
-    d.box(NSDM, 0, y0 + 0.535, width, y_ntop + 0.2)
-    d.box(PSDM, 0, y_pbot - 0.2, width, y_ntap - 0.125)
-    d.box(NSDM, 0, y_ntap - 0.125, width, y_ntap + 0.465)
-    d.box(NWELL, 0, y_pbot - 0.9, width, y_ntap + 0.55)
-    d.box(NPC, 0, y_ntop + 0.1, width, y_ntop + 1.02)
-    d.box(NPC, 0, y_pbot - 1.065, width, y_pbot - 0.145)
-    return {"top": y_ntap + 0.55, "vss": y0 + 0.24, "vddp": y_vddp, "tracks": tracks,
-            "spans": spans}
-
-
-def contact_rows(bottom, w):
-    count = int((w - 0.29) / 0.36 + 1e-6) + 1
-    first = bottom + w / 2 - (count - 1) * 0.18
-    return [first + i * 0.36 for i in range(count)]
-
-
-def arrange(y0, placed, nets, rails, wn, wp, gap, matched):
-    """Rows and tracks for one gap between the rows, or None where the tracks do not fit."""
-    y_ntop = y0 + 0.71 + wn
-    y_pbot = y_ntop + gap
-    y_vddp = y_pbot + wp + 0.47
-    low, high = y0 + 0.78, y_vddp - 0.54
-
-    # each column's own metal: its contacts, or its gate pad
-    terminals, nets_at = {}, {}
-    for row, w, columns in placed:
-        bottom = y_ntop - w if row == "n" else y_pbot
-        for x, slot, kind, net, l, stagger in columns:
-            if kind == "c":
-                ys = contact_rows(bottom, w)
-                span = (ys[0] - 0.145, ys[-1] + 0.145)
-            elif row == "n":
-                span = (y_ntop + 0.14 + 0.55 * stagger, y_ntop + 0.43 + 0.55 * stagger)
-            else:
-                span = (y_pbot - 0.475 - 0.55 * stagger, y_pbot - 0.185 - 0.55 * stagger)
-            terminals[row, slot] = span
-            nets_at[row, slot] = net
-
-    # where the rows share a slot: floors, ceilings and an order for the tracks
-    floor = {net: low for net in nets}
-    ceiling = {net: high for net in nets}
-    below = set()
-    for (row, slot), lower in nets_at.items():
-        upper = nets_at.get(("p", slot)) if row == "n" else None
-        if upper is None or upper == lower:
-            continue
-        if upper != rails["p"]:
-            floor[upper] = max(floor[upper], terminals["n", slot][1] + 0.3)
-        if lower != rails["n"]:
-            ceiling[lower] = min(ceiling[lower], terminals["p", slot][0] - 0.3)
-        if upper != rails["p"] and lower != rails["n"]:
-            below.add((lower, upper))
-
-    def height(net):
-        ys = [sum(terminals[key]) / 2 for key, other in nets_at.items() if other == net]
-        return sum(ys) / len(ys)
-
-    tracks, y = {}, low - TRACK
-    for unit in order_tracks(nets, height, below, matched):
-        y += TRACK
-        while any(y + i * TRACK < floor[net] - 1e-6 for i, net in enumerate(unit)):
-            y += TRACK
-        for net in unit:
-            if y > min(ceiling[net], high) + 1e-6:
-                return None
-            tracks[net] = y
-            y += TRACK
-        y -= TRACK
-    return y_ntop, y_pbot, tracks, terminals
-
-
-# column: precharge, equalizer and mux half over the write pull-downs, the holder and DF
-COLUMN_TIER = [
-    ("p", ["DL", "xmp0", "BL", "xpc0", "VDDP", "xpc1", "BLB", "xmp1", "DLB"]),
-    ("p", ["BL", "xeq", "BLB"]),
-    ("p", ["DL", "xh0", "VDDP", "xh1", "DLB"]),
-    ("p", ["VDDP", "xep", "DF"]),
-    ("n", ["DL", "xmn0", "BL"]),
-    ("n", 3),
-    ("n", ["BLB", "xmn1", "DLB"]),
-    ("n", ["DLB", "xw1a", None, "xw1b", "VSS", "xw0b", None, "xw0a", "DL"]),
-    ("n", 3),
-    ("n", ["VSS", "xen", "DF"]),
+# output latch over the write data latch, sharing VDDP
+TIER_C = [
+    ("rail", "VSS"),
+    ("row", "n", [(0, ["D1", "xdn7", "VSS", "xdn8", "D2"]),
+                  (6, ["LCLKB", "xcn", "VSS", "xin0", None, "xin1", "X", "xfn1", None, "xfn0",
+                       "VSS"]),
+                  (18, ["DT", "xdn", "VSS", "xen", "DF"])]),
+    ("tracks", ["D", "D1", "D2", "LCLKB", "DT", "LCLK", "X", "DF"]),
+    ("row", "p", [(0, ["D1", "xdp7", "VDDP", "xdp8", "D2"]),
+                  (6, ["LCLKB", "xcp", "VDDP", "xip0", None, "xip1", "X"]),
+                  (13, ["X", "xfp1", None, "xfp0", "VDDP"]),
+                  (18, ["DT", "xdp", "VDDP", "xep", "DF"])]),
+    ("rail", "VDDP"),
+    ("row", "p", [(0, ["QI", "xqp", "VDDP", "xrbp", "RB"]),
+                  (6, ["L", "xkp1", "VDDP", "xkp0", "LB"]),
+                  (14, ["LB", "xlr2", None, "xlr1", None, "xlr0", "VDDP", "xlep", "LEB"])]),
+    ("tracks", ["LEB", "RB", "S", "LE", "L", "LB", "QI", "R", "QCLR"]),
+    ("row", "n", [(0, ["QI", "xqn", "VSS", "xrbn", "RB"]),
+                  (6, ["L", "xkn1", "VSS", "xkn0", "LB"]),
+                  (14, ["VSS", "xls0", None, "xls1", None, "xls2", "LB"]),
+                  (20, ["L", "xclr", "VSS", "xlen", "LEB"])]),
 ]
 
-# write data latch, each NMOS stack under its PMOS stack
-WRITE_TIER = [
-    ("p", ["D1", "xdp7", "VDDP", "xdp8", "D2"]),
-    ("p", ["LCLKB", "xcp", "VDDP", "xip0", None, "xip1", "X"]),
-    ("p", 2),
-    ("p", ["VDDP", "xdp", "DT"]),
-    ("p", ["X", "xfp1", None, "xfp0", "VDDP"]),
-    ("n", ["D1", "xdn7", "VSS", "xdn8", "D2"]),
-    ("n", ["LCLKB", "xcn", "VSS", "xin0", None, "xin1", "X", "xfn1", None, "xfn0", "VSS", "xdn",
-           "DT"]),
+# The amplifier, mirrored about slot 12 with ST's side on the left and SC's on the right.
+# Only the pair sits on the centre line: each drain column of ST (6, 18) and SC (10, 14) runs
+# straight from the NMOS to the PMOS row, the gates run through as one poly, and the core's
+# two tracks are of one length and see only ST, SC, TAIL and the rails. ST and SC leave the
+# core on met2 spines at slots 3 and 21, and never on met3.
+TIER_B = [
+    ("rail", "VSS"),
+    ("row", "n", [(4, ["R", "xrn", "VSS"]),
+                  (10, ["VSS", "xtl", "TAIL", "xtl", "VSS"]),
+                  (18, ["VSS", "xsn", "S"])]),
+    ("tracks", [["R", "S"], "SAE", ("VSS", 3, 21), "TAIL", [("ST", 3, 5), ("SC", 19, 21)]]),
+    ("row", "n", [(2, ["TAIL", "dn", "TAIL", "xnt0", "ST", "xnt0", "TAIL", "xnc0", "SC", "xnc0",
+                       "TAIL", "xnc1", "SC", "xnc1", "TAIL", "xnt1", "ST", "xnt1", "TAIL", "dn",
+                       "TAIL"])]),
+    ("tracks", [("ST", 3, 19), None, ("SC", 5, 21)]),
+    ("row", "p", [(2, ["VDDP", "dp", "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC", "xpc",
+                       "VDDP", "xpc", "SC", "xpc", "VDDP", "xpt", "ST", "xpt", "VDDP", "dp",
+                       "VDDP"])]),
+    ("rail", "VDDP"),
+    ("row", "p", [(2, ["R", "xrp", "VDDP"]),
+                  (7, ["DL", "xit", "ST", "xrt0", None, "xrt1", "VDDP", "xrc1", None, "xrc0",
+                       "SC", "xic", "DLB"]),
+                  (20, ["VDDP", "xsp", "S"])]),
+    ("tracks", [["ST", "SC"], ("VDDP", 2, 22), "RDWB", None, "SAE", ["DL", "DLB"], "PCHB",
+                ["R", "S"]]),
 ]
 
-# isolation and reset of ST and SC, in mirror image, with the S and R inverters
-SENSE_TIER = [
-    ("p", ["DL", "xit", "ST"]),
-    ("p", ["ST", "xrt0", None, "xrt1", "VDDP", "xrc1", None, "xrc0", "SC"]),
-    ("p", ["SC", "xic", "DLB"]),
-    ("p", ["R", "xrp", "VDDP", "xsp", "S"]),
-    ("n", ["RB", "xrbn", "VSS"]),
-    ("n", 12),
-    ("n", ["R", "xrn", "VSS", "xsn", "S"]),
+# precharge, equalizer, mux half and the write pull-downs, mirrored like the amplifier
+TIER_A = [
+    ("rail", "VDDP"),
+    ("row", "p", [(3, ["VDDP", "xh0", "DL", "xmp0", "BL", "xpc0", "VDDP"]),
+                  (11, ["BL", "xeq", "BLB"]),
+                  (15, ["VDDP", "xpc1", "BLB", "xmp1", "DLB", "xh1", "VDDP"])]),
+    ("tracks", ["PCHB", ("VDDP", 3, 21), ["BL", "BLB"], "SELB", "DL", "DLB", "SEL", "WEN",
+                ["DF", "DT"]]),
+    ("row", "n", [(5, ["DL", "xmn0", "BL"]),
+                  (9, ["DL", "xw0a", None, "xw0b", "VSS", "xw1b", None, "xw1a", "DLB"]),
+                  (17, ["BLB", "xmn1", "DLB"])]),
+    ("rail", "VSS"),
 ]
 
-# the latch: both pairs in common centroid between dummies, the NMOS pair with ST at its ends
-# and the PMOS pair with SC, so that ST and SC carry the same diffusion and stubs
-PAIR_TIER = [
-    ("n", ["VSS", "dummy_n", "VSS"]),
-    ("n", ["ST", "xnt0", "TAIL", "xnc0", "SC", "xnc1", "TAIL", "xnt1", "ST"]),
-    ("n", ["VSS", "dummy_n", "VSS"]),
-    ("n", ["TAIL", "xtl", "VSS", "xtl", "TAIL"]),
-    ("p", 2),
-    ("p", ["VDDP", "dummy_p", "VDDP"]),
-    ("p", ["SC", "xpc", "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC"]),
-    ("p", ["VDDP", "dummy_p", "VDDP"]),
-    ("p", ["LEB", "xlep", "VDDP", "xrbp", "RB"]),
+# vertical wires between tracks, (net, x, layer): VSS and VDDP take their rails, the others
+# every track of their net. Each left one has its mirror on the right.
+SPINES = [
+    ("VSS", 0.3, MET3), ("VDDP", 11.5, MET3),
+    ("R", 0.95, MET3), ("S", 10.85, MET3),
+    ("DF", 1.6, MET3), ("DT", 10.2, MET3),
+    ("ST", slot_x(3), MET2), ("SC", slot_x(21), MET2),
+    ("DL", slot_x(5.5), MET3), ("DLB", slot_x(18.5), MET3),
+    ("SAE", slot_x(12), MET3), ("PCHB", slot_x(12), MET3),
 ]
-
-# output latch, its keeper and the QI driver
-LATCH_TIER = [
-    ("n", ["VSS", "xls0", None, "xls1", None, "xls2", "LB"]),
-    ("n", ["LEB", "xlen", "VSS", "xclr", "L"]),
-    ("n", 2),
-    ("n", ["LB", "xkn0", "VSS", "xkn1", "L"]),
-    ("n", ["QI", "xqn", "VSS"]),
-    ("p", ["VDDP", "xlr0", "LR0", "xlr1", "LR1", "xlr2", "LB", "xlr2", "LR1", "xlr1", "LR0",
-           "xlr0", "VDDP"]),
-    ("p", ["LB", "xkp0", "VDDP", "xkp1", "L"]),
-    ("p", ["QI", "xqp", "VDDP"]),
-]
-
-
-def check_drawn(tiers):
-    """Every periphery device of the table drawn as often as it has fingers."""
-    drawn = [name for strips in tiers for _, sequence in strips
-             if not isinstance(sequence, int) for name in sequence[1::2]]
-    for name in DEVICES:
-        if name in ("xpg", "xpd", "xpu"):
-            continue
-        if drawn.count(name) != FINGERS.get(name, 1):
-            raise ValueError(f"{name} drawn {drawn.count(name)} times")
-
 
 PORTS = ["BL", "BLB", "DL", "DLB"] + [f"WL{i}" for i in range(16)] + [
     "PCHB", "SEL", "SELB", "D", "WEN", "LCLK", "SAE", "RDWB", "LE", "QCLR", "QI",
     "VDD", "VDDP", "VSSA", "VSS"]
 
 
+# ---------------------------------------------------------------- strips and rows
+
+def fingers(tiers):
+    """Times each device is drawn, from the strips."""
+    count = {}
+    for tier in tiers:
+        for item in tier:
+            if item[0] == "row":
+                for _, sequence in item[2]:
+                    for name in sequence[1::2]:
+                        count[name] = count.get(name, 0) + 1
+    return count
+
+
+def device(name, count):
+    """Type, finger width, length, drain, gate, source of one drawn finger."""
+    if name in DUMMIES:
+        twin, side, gate = DUMMIES[name]
+        kind, w, l = SIZES[twin]
+        return kind, w / count[twin], l, side, gate, side
+    kind, w, l = SIZES[name]
+    return (kind, w / count[name], l) + NETS[name]
+
+
+def strip_columns(kind, start, sequence, count):
+    """Columns of one diffusion strip: (slot, "c" or "g", net, length, width, stagger)."""
+    devices = [device(name, count) for name in sequence[1::2]]
+    for name, dev in zip(sequence[1::2], devices):
+        if dev[0] != kind:
+            raise ValueError(f"{name} is not a {kind} device")
+        if dev[1] < MIN_WIDTH - 1e-6:
+            raise ValueError(f"{name}: a finger of {dev[1]:.3f} um is below {MIN_WIDTH} um")
+    if sequence[0] is None or sequence[-1] is None:
+        raise ValueError(f"strip {sequence} must end on contacts")
+    for i in range(1, len(sequence), 2):
+        _, _, _, drain, _, source = devices[i // 2]
+        ends = {sequence[i - 1], sequence[i + 1]} - {None}
+        if not ends <= {drain, source}:
+            raise ValueError(f"{sequence[i]} drawn between {ends}, not {drain} and {source}")
+
+    def slots(distance):
+        return math.ceil(distance / PITCH - 1e-6)
+
+    columns = [(start, "c", sequence[0], 0.17, devices[0][1], 0)]
+    for i, item in enumerate(sequence[1:], 1):
+        slot, _, _, size, _, stagger = columns[-1]
+        if i % 2:
+            _, w, l, _, gate, _ = devices[i // 2]
+            if sequence[i - 1] is None:
+                step, stagger = slots((size + l) / 2 + 0.21), 1 - stagger
+            else:
+                step, stagger = slots(0.14 + l / 2), 0
+            columns.append((slot + step, "g", gate, l, w, stagger))
+        elif item is not None:
+            w = min(devices[i // 2 - 1][1], devices[i // 2][1]) if i < len(sequence) - 1 \
+                else devices[-1][1]
+            columns.append((slot + slots(0.14 + size / 2), "c", item, 0.17, w, 0))
+    # series gates alternate their pads, mirrored in a strip's right half
+    middle = (columns[0][0] + columns[-1][0]) / 2
+    run = []
+    for i, column in enumerate(columns + [(None, "c")]):
+        if column[1] == "g":
+            run.append(i)
+            continue
+        if len(run) > 1 and (columns[run[0]][0] + columns[run[-1]][0]) / 2 > middle:
+            for i_run, stagger in zip(run, reversed([columns[k][5] for k in run])):
+                columns[i_run] = columns[i_run][:5] + (stagger,)
+        run = []
+    if columns[-1][0] >= SLOTS:
+        raise ValueError(f"strip {sequence} runs to slot {columns[-1][0]} of {SLOTS - 1}")
+    return columns
+
+
+def contact_rows(low, high):
+    count = int((high - low - 0.29) / 0.36 + 1e-6) + 1
+    first = (low + high) / 2 - (count - 1) * 0.18
+    return [first + i * 0.36 for i in range(count)]
+
+
+def parse_tracks(entries):
+    """Rows of tracks: each a list of (net, first slot, last slot), empty where None."""
+    rows = []
+    for entry in entries:
+        if entry is None:
+            rows.append([])
+            continue
+        rows.append([(e, None, None) if isinstance(e, str) else e
+                     for e in (entry if isinstance(entry, list) else [entry])])
+    return rows
+
+
+class Slice:
+    """Every tier's rows, rails and tracks at their heights, then the wiring between them."""
+
+    def __init__(self, d, tiers):
+        self.d = d
+        self.count = fingers(tiers)
+        self.items = []
+        self.metal1 = {}
+        y = 0.0
+        previous = None
+        for tier in tiers:
+            for item in tier:
+                if item[0] == "rail":
+                    if previous == ("rail", item[1]):
+                        continue
+                    y += EDGE if previous else 0.24
+                    self.items.append({"what": "rail", "net": item[1], "y": y})
+                    y += EDGE
+                elif item[0] == "row":
+                    strips = [strip_columns(item[1], start, seq, self.count) for start, seq in item[2]]
+                    height = max(c[4] for columns in strips for c in columns)
+                    self.items.append({"what": "row", "kind": item[1], "strips": strips,
+                                       "low": y, "high": y + height})
+                    y += height
+                else:
+                    rows = parse_tracks(item[1])
+                    ys = [y + TRACK * (i + 1) for i in range(len(rows))]
+                    self.items.append({"what": "tracks", "rows": rows, "ys": ys, "low": y,
+                                       "high": y + TRACK * (len(rows) + 1)})
+                    y += TRACK * (len(rows) + 1)
+                previous = item[:2] if item[0] == "rail" else item[:1]
+        if self.items[-1]["what"] != "rail":
+            raise ValueError("the last tier must end on a rail")
+        self.top = y + 0.24 - EDGE
+
+    def neighbours(self, index):
+        below = self.items[index - 1] if index > 0 else None
+        above = self.items[index + 1] if index + 1 < len(self.items) else None
+        return below, above
+
+    def tracks_of(self, item, net, x):
+        """Heights of the net's tracks in one item whose explicit span, if any, covers x."""
+        found = []
+        if item is None or item["what"] != "tracks":
+            return found
+        for row, y in zip(item["rows"], item["ys"]):
+            for name, first, last in row:
+                if name == net and (first is None or slot_x(first) - 1e-6 <= x <= slot_x(last) + 1e-6):
+                    found.append(y)
+        return found
+
+    def wire(self):
+        """Targets of every column, then the tracks' spans."""
+        self.reach = {}
+        self.columns = []
+        for index, item in enumerate(self.items):
+            if item["what"] != "row":
+                continue
+            below, above = self.neighbours(index)
+            for columns in item["strips"]:
+                for column in columns:
+                    self.columns.append(self.target(item, below, above, column))
+
+    def target(self, row, below, above, column):
+        """Where a column connects: its rail and shields, or the nearest track of its net."""
+        slot, kind, net, l, w, stagger = column
+        x = slot_x(slot)
+        rails = [(side, item["y"]) for side, item in (("down", below), ("up", above))
+                 if item and item["what"] == "rail" and item["net"] == net]
+        tracks = [(side, y) for side, item in (("down", below), ("up", above))
+                  for y in self.tracks_of(item, net, x)]
+        if net in ("VSS", "VDDP"):
+            if kind == "c" and net != {"n": "VSS", "p": "VDDP"}[row["kind"]]:
+                raise ValueError(f"{net} contact in a {row['kind']} row at slot {slot}")
+            targets = (tracks[:1] + rails) if kind == "g" and tracks else rails + tracks
+            if kind == "g":
+                targets = targets[:1]
+        else:
+            middle = (row["low"] + row["high"]) / 2
+            tracks.sort(key=lambda t: abs(t[1] - middle))
+            if len(tracks) > 1 and abs(abs(tracks[0][1] - middle) - abs(tracks[1][1] - middle)) < 1e-6:
+                raise ValueError(f"{net} at slot {slot} is as near to two tracks: give them spans")
+            targets = tracks[:1]
+        if not targets:
+            raise ValueError(f"{net} at slot {slot} reaches no track or rail")
+        for target in targets:
+            if target in tracks:
+                self.reach.setdefault((net, target[1]), []).append(x)
+        return {"row": row, "below": below, "above": above, "x": x, "slot": slot, "kind": kind,
+                "net": net, "l": l, "w": w, "stagger": stagger, "targets": targets}
+
+    def add_metal1(self, x, y0, y1, net):
+        self.metal1.setdefault(round(x, 3), []).append((min(y0, y1), max(y0, y1), net))
+
+
+def facing(column, other_rows):
+    """The column in the row across the gap at the same slot, if it is a gate of the same net."""
+    for row in other_rows:
+        for columns in row["strips"]:
+            for c in columns:
+                if c[0] == column["slot"] and c[1] == "g" and c[2] == column["net"]:
+                    return row
+    return None
+
+
+def draw_rows(s):
+    d = s.d
+    npc = []
+    rail_heights = {round(i["y"], 6) for i in s.items if i["what"] == "rail"}
+    for item in s.items:
+        if item["what"] != "row":
+            continue
+
+        # diffusion: one box a finger, all flush with the row's lower edge
+        for columns in item["strips"]:
+            for i, (slot, kind, net, l, w, stagger) in enumerate(columns):
+                if kind == "g":
+                    left = slot_x(columns[i - 1][0]) - (0.145 if i == 1 else 0)
+                    right = slot_x(columns[i + 1][0]) + (0.145 if i == len(columns) - 2 else 0)
+                    d.box(DIFF, left, item["low"], right, item["low"] + w)
+
+    for c in s.columns:
+        row, x, net = c["row"], c["x"], c["net"]
+        low = row["low"]
+        if c["kind"] == "c":
+            ys = contact_rows(low, low + c["w"])
+            for y in ys:
+                d.square(LICON, x, y, 0.17)
+                d.square(MCON, x, y, 0.17)
+            d.box(LI, x - 0.085, ys[0] - 0.165, x + 0.085, ys[-1] + 0.165)
+            span = (ys[0] - 0.145, ys[-1] + 0.145)
+            s.add_metal1(x, *span, net)
+            for side, y in c["targets"]:
+                if round(y, 6) in rail_heights:
+                    y0, y1 = min(span[0], y), max(span[1], y)
+                else:
+                    y0, y1 = min(span[0], y - 0.16), max(span[1], y + 0.16)
+                    d.via(x, y, "y", "x")
+                d.box(MET1, x - 0.13, y0, x + 0.13, y1)
+                s.add_metal1(x, y0, y1, net)
+            continue
+
+        # gate: poly across the finger out to its pad, which faces the gap; a gate on the rail
+        # beside it takes its pad on the other side and crosses the row in met1
+        side, target = c["targets"][0]
+        on_rail = round(target, 6) in rail_heights
+        if on_rail:
+            side = "down" if side == "up" else "up"
+        gap = c["above"] if side == "up" else c["below"]
+        l, w = c["l"], c["w"]
+        shared = False
+        if gap and gap["what"] == "tracks":
+            across = [i for i in s.items if i["what"] == "row" and
+                      abs((i["low"] if side == "up" else i["high"]) -
+                          (gap["high"] if side == "up" else gap["low"])) < 1e-6]
+            shared = facing(c, across) is not None
+        if shared:
+            pad = (gap["low"] + gap["high"]) / 2
+        elif side == "up":
+            pad = low + w + PAD + 0.55 * c["stagger"]
+        else:
+            pad = low - PAD - 0.55 * c["stagger"]
+        d.box(POLY, x - l / 2, min(low - 0.13, pad), x + l / 2, max(low + w + 0.13, pad))
+        d.poly_contact(x, pad, max(l, 0.27) / 2)
+        d.mcon(x, pad)
+        npc.append((pad - 0.185, pad + 0.185))
+        if on_rail:
+            y0, y1 = min(pad - 0.145, target), max(pad + 0.145, target)
+        else:
+            y0, y1 = min(pad - 0.145, target - 0.16), max(pad + 0.145, target + 0.16)
+            d.via(x, target, "y", "x")
+        d.box(MET1, x - 0.13, y0, x + 0.13, y1)
+        s.add_metal1(x, y0, y1, net)
+
+    # nitride over the poly contacts, in bands across the slice
+    npc.sort()
+    bands = []
+    for y0, y1 in npc:
+        if bands and y0 < bands[-1][1] + 0.27:
+            bands[-1][1] = max(bands[-1][1], y1)
+        else:
+            bands.append([y0, y1])
+    for y0, y1 in bands:
+        d.box(NPC, 0, y0, 11.8, y1)
+
+
+def check_metal1(s):
+    """Different nets in one column must keep 0.14 um apart on met1."""
+    for x, pieces in s.metal1.items():
+        pieces.sort()
+        for i, (a0, a1, a) in enumerate(pieces):
+            for b0, b1, b in pieces[i + 1:]:
+                if b0 > a1 + 0.14:
+                    break
+                if a != b:
+                    raise ValueError(f"met1 of {a} and {b} meet at x = {x:.2f}, "
+                                     f"y = {a0:.2f}-{a1:.2f} and {b0:.2f}-{b1:.2f}")
+
+
 def main(path):
-    tiers = [LATCH_TIER, PAIR_TIER, SENSE_TIER, WRITE_TIER, COLUMN_TIER]
-    check_drawn(tiers)
+    tiers = [TIER_C, TIER_B, TIER_A]
+    check_sizes(tiers)
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("colslice")
@@ -611,81 +666,197 @@ def main(path):
     cell, pitch, height, well, lines = bitcell(layout)
     ends = strap(layout, pitch, well, lines)
     width = 2 * pitch
+    if abs(width - 11.8) > 1e-6:
+        raise ValueError(f"the slice is {width:.2f} um wide, and the periphery grid is drawn for 11.8")
 
-    # met3 spines: nets that leave their tier, and the supplies through every tier. PCHB and
-    # LEB share a column: LEB's spine ends in the pair tier, below the amplifier tier where
-    # PCHB's begins.
-    spine = {"BL": lines["BL"], "BLB": lines["BLB"], "VSS": lines["VDD"], "VDDP": 10.8,
-             "DL": 1.6, "LE": 2.3, "ST": 3.75, "SC": 4.45, "DLB": 5.9, "SAE": 6.6,
-             "LEB": 7.3, "PCHB": 7.3, "R": 8.0, "S": 8.7, "RB": 9.4, "DT": 10.1}
-    signals = {net: x for net, x in spine.items() if net not in ("VSS", "VDDP")}
+    s = Slice(d, tiers)
+    s.wire()
+    draw_rows(s)
+    spans = draw_tracks(s)
+    draw_spines(s, spans)
+    check_metal1(s)
+    draw_rails(s, width)
 
-    # tiers bottom up, the column's own under the array. The pair tier can only put ST's track
-    # under SC's, so the amplifier tier puts SC under ST and the two nets' stubs even out.
-    placed, y = [], 0
-    for strips, matched in ((LATCH_TIER, ()), (PAIR_TIER, [("ST", "SC")]),
-                            (SENSE_TIER, [("R", "SC", "ST", "S")]),
-                            (WRITE_TIER, ()), (COLUMN_TIER, [("BL", "BLB"), ("DL", "DLB")])):
-        placed.append(tier(d, y, width, strips, signals, matched))
-        y = placed[-1]["top"] + 0.5
-    drawn = {}
-    for net, x in signals.items():
-        ys = [block["tracks"][net] for block in placed if net in block["tracks"]]
-        if len(ys) < (1 if net in ("BL", "BLB") else 2):
-            raise ValueError(f"spine {net} reaches {len(ys)} tiers")
-        for other, (low, high) in drawn.get(x, {}).items():
-            if min(ys) < high + 0.3 and max(ys) > low - 0.3:
-                raise ValueError(f"spines {net} and {other} overlap at x = {x}")
-        drawn.setdefault(x, {})[net] = (min(ys), max(ys))
-        d.box(MET3, x - 0.17, min(ys), x + 0.17, max(ys))
-    for net in {net for block in placed for net in block["tracks"]} - set(signals):
-        if sum(net in block["tracks"] for block in placed) > 1:
-            raise ValueError(f"{net} is in more than one tier and has no spine")
-
-    # array over the left half: 16 cells, odd rows mirrored so that edge contacts are shared
-    column = placed[-1]
-    ay = column["top"] + 3.2
+    # array: bitlines astride the centre line, 16 cells, odd rows mirrored
+    ox = width / 2 - (lines["BL"] + lines["BLB"]) / 2
+    rail = s.items[-1]
+    ay = rail["y"] + 2.15
     for k in range(16):
         if k % 2:
-            trans = db.DTrans(db.DTrans.M0, db.DVector(0, ay + (k + 1) * height))
+            trans = db.DTrans(db.DTrans.M0, db.DVector(ox, ay + (k + 1) * height))
         else:
-            trans = db.DTrans(db.DVector(0, ay + k * height))
+            trans = db.DTrans(db.DVector(ox, ay + k * height))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
         wl = ay + k * height + (height - 0.395 if k % 2 else 0.395)
-        d.label(MET1, pitch / 2, wl, f"WL{k}")
+        d.label(MET1, ox + pitch / 2, wl, f"WL{k}")
     top_edge = ay + 16 * height
-    for trans in (db.DTrans(db.DVector(0, ay)), db.DTrans(db.DTrans.M0, db.DVector(0, top_edge))):
+    for trans in (db.DTrans(db.DVector(ox, ay)), db.DTrans(db.DTrans.M0, db.DVector(ox, top_edge))):
         top.insert(db.DCellInstArray(ends.cell_index(), trans))
 
-    # bitlines down to the column's tier
+    # bitlines down to their tracks on met3
     for net in ("BL", "BLB"):
-        d.box(MET2, spine[net] - 0.13, ay - 2.785, spine[net] + 0.13, ay)
-        d.via2(spine[net], ay - 2.6)
-        d.box(MET3, spine[net] - 0.17, column["tracks"][net], spine[net] + 0.17, ay - 2.6)
-        d.label(MET2, spine[net], top_edge - 0.8, net, 0.26, 0.3)
+        x = ox + lines[net]
+        (y, x0, x1), = spans[net]
+        if not x0 <= x <= x1:
+            raise ValueError(f"{net} track {x0:.2f}-{x1:.2f} misses its bitline at {x:.2f}")
+        d.box(MET2, x - 0.13, ay - 2.785, x + 0.13, ay)
+        d.via2(x, ay - 2.6)
+        d.via2(x, y, "x")
+        d.box(MET3, x - 0.17, y, x + 0.17, ay - 2.6)
+        d.label(MET2, x, top_edge - 0.8, net, 0.26, 0.3)
 
-    # supplies: VSS from every tier to both tap rows of the array, VDDP through the tiers
-    for net, ys in (("VSS", [block["vss"] for block in placed] + [ay - 2.15, top_edge + 2.15]),
-                    ("VDDP", [block["vddp"] for block in placed])):
-        for y in ys:
-            d.via(spine[net], y)
-            d.via2(spine[net], y)
-        d.box(MET3, spine[net] - 0.17, min(ys), spine[net] + 0.17, max(ys))
+    # VSS up the left edge to the far tap row of the array
+    xv = dict((net, x) for net, x, _ in SPINES)["VSS"]
+    ytop = top_edge + 2.15
+    d.via(xv, ytop)
+    d.via2(xv, ytop)
+    d.box(MET1, xv - 0.13, ytop - 0.15, ox + 0.5, ytop + 0.15)
+    d.box(MET3, xv - 0.17, rail["y"], xv + 0.17, ytop)
 
     # port labels
-    d.label(MET2, lines["VDD"], top_edge - 0.8, "VDD", 0.26, 0.3)
-    d.label(MET2, lines["VSSA"], top_edge - 0.8, "VSSA", 0.26, 0.3)
-    d.label(MET1, width / 2, column["vddp"], "VDDP")
-    d.label(MET1, width / 2, column["vss"], "VSS")
-    for net in sorted(set(PORTS) - {"BL", "BLB", "VDD", "VSSA", "VDDP", "VSS"} - set(d.labels)):
+    d.label(MET2, ox + lines["VDD"], top_edge - 0.8, "VDD", 0.26, 0.3)
+    d.label(MET2, ox + lines["VSSA"], top_edge - 0.8, "VSSA", 0.26, 0.3)
+    vddp = next(i for i in s.items if i["what"] == "rail" and i["net"] == "VDDP")
+    d.label(MET1, width / 2, vddp["y"], "VDDP")
+    d.label(MET1, width / 2, rail["y"], "VSS")
+    for net in sorted(set(PORTS) - set(d.labels)):
         if net.startswith("WL"):
             continue
-        block = next(block for block in placed if net in block["tracks"])
-        d.label(MET2, sum(block["spans"][net]) / 2, block["tracks"][net], net)
+        y, x0, x1 = max(spans[net], key=lambda t: t[2] - t[1])
+        d.label(MET2, (x0 + x1) / 2, y, net)
     if sorted(d.labels) != sorted(PORTS):
         raise ValueError(f"labels {sorted(d.labels)} are not the ports {sorted(PORTS)}")
-
     layout.write(path)
+
+
+def check_sizes(tiers):
+    """Every periphery device drawn, and each mirrored pair of one size."""
+    count = fingers(tiers)
+    for name in NETS:
+        if name not in count:
+            raise ValueError(f"{name} is not drawn")
+    for name in SIZES:
+        if name not in NETS and name not in ("xpg", "xpd", "xpu"):
+            raise ValueError(f"{name} is in the netlists but has no place in the slice")
+    for a, b in MIRRORED:
+        if SIZES[a] != SIZES[b] or count[a] != count[b]:
+            raise ValueError(f"{a} and {b} are drawn as mirror images: give them one size")
+
+
+def draw_tracks(s):
+    """Tracks as long as the columns and spines that reach them; one height, one net a span."""
+    d = s.d
+    for net, x, layer in SPINES:
+        if net in ("VSS", "VDDP"):
+            continue
+        ys = [y for item in s.items if item["what"] == "tracks"
+              for row, y in zip(item["rows"], item["ys"]) for name, _, _ in row if name == net]
+        if not ys:
+            raise ValueError(f"spine {net} reaches no track")
+        for y in ys:
+            s.reach.setdefault((net, y), []).append(x)
+    spans = {}
+    for item in s.items:
+        if item["what"] != "tracks":
+            continue
+        for row, y in zip(item["rows"], item["ys"]):
+            pieces = []
+            for net, first, last in row:
+                xs = s.reach.get((net, y), [])
+                if first is not None:
+                    xs = xs + [slot_x(first), slot_x(last)]
+                if not xs:
+                    raise ValueError(f"track {net} at y = {y:.2f} reaches nothing")
+                x0, x1 = min(xs) - 0.16, max(xs) + 0.16
+                pieces.append((x0, x1, net))
+                spans.setdefault(net, []).append((y, x0, x1))
+                d.box(MET2, x0, y - 0.14, x1, y + 0.14)
+            pieces.sort()
+            for (a0, a1, a), (b0, b1, b) in zip(pieces, pieces[1:]):
+                if b0 < a1 + 0.14:
+                    raise ValueError(f"tracks {a} and {b} overlap at y = {y:.2f}")
+    return spans
+
+
+def draw_spines(s, spans):
+    d = s.d
+    for net, x, layer in SPINES:
+        if net in ("VSS", "VDDP"):
+            continue
+        ys = sorted(y for y, _, _ in spans[net])
+        if layer == MET3:
+            for y in ys:
+                d.via2(x, y, "x")
+            d.box(MET3, x - 0.17, ys[0], x + 0.17, ys[-1])
+            continue
+
+        # a met2 spine crosses no other net's track
+        d.box(MET2, x - 0.14, ys[0] - 0.14, x + 0.14, ys[-1] + 0.14)
+        for other, pieces in spans.items():
+            for y, x0, x1 in pieces:
+                if other != net and ys[0] - 0.28 < y < ys[-1] + 0.28 and x0 - 0.28 < x < x1 + 0.28:
+                    raise ValueError(f"met2 spine {net} crosses track {other} at y = {y:.2f}")
+    for net in spans:
+        heights = {y for y, _, _ in spans[net]}
+        if len(heights) > 1 and net not in {n for n, _, _ in SPINES}:
+            raise ValueError(f"{net} has tracks at {sorted(heights)} and no spine")
+
+
+def draw_rails(s, width):
+    """Rails with their tap rows, implants and wells, and the supply spines."""
+    d = s.d
+    taps = [0.55 + 0.5 * i for i in range(int((width - 1.1) / 0.5) + 1)]
+    spine = {net: x for net, x, layer in SPINES if net in ("VSS", "VDDP")}
+    ys = {"VSS": [], "VDDP": []}
+    for item in s.items:
+        if item["what"] != "rail":
+            continue
+        y = item["y"]
+        ys[item["net"]].append(y)
+        d.box(MET1, 0, y - 0.24, width, y + 0.24)
+        d.box(TAP, taps[0] - 0.25, y - 0.17, taps[-1] + 0.25, y + 0.17)
+        d.box(LI, taps[0] - 0.165, y - 0.085, taps[-1] + 0.165, y + 0.085)
+        for x in taps:
+            d.square(LICON, x, y, 0.17)
+            d.square(MCON, x, y, 0.17)
+        x = spine[item["net"]]
+        d.via(x, y)
+        d.via2(x, y)
+    for net, heights in ys.items():
+        d.box(MET3, spine[net] - 0.17, min(heights), spine[net] + 0.17, max(heights))
+
+    # implants and wells: bands from rail to rail, split between rows of both types
+    bands = []
+    for index, item in enumerate(s.items):
+        if item["what"] == "rail":
+            kind = "ntap" if item["net"] == "VDDP" else "ptap"
+            bands.append([item["y"] - 0.295, item["y"] + 0.295, kind])
+        elif item["what"] == "row":
+            bands.append([item["low"] - 0.2, item["high"] + 0.2, item["kind"]])
+    merged = []
+    for band in bands:
+        if merged and merged[-1][2] == band[2]:
+            merged[-1][1] = band[1]
+            continue
+        if merged:
+            middle = (merged[-1][1] + band[0]) / 2
+            if merged[-1][2] in ("ptap", "ntap") or band[2] in ("ptap", "ntap"):
+                middle = merged[-1][1] if merged[-1][2] in ("ptap", "ntap") else band[0]
+            merged[-1][1] = middle
+            band[0] = middle
+        merged.append(band)
+    merged[0][0] = s.items[0]["y"] - 0.295
+    for y0, y1, kind in merged:
+        d.box(PSDM if kind in ("p", "ptap") else NSDM, 0, y0, width, y1)
+    wells = []
+    for y0, y1, kind in merged:
+        if kind in ("p", "ntap"):
+            if wells and abs(wells[-1][1] - y0) < 1e-6:
+                wells[-1][1] = y1
+            else:
+                wells.append([y0, y1])
+    for y0, y1 in wells:
+        d.box(NWELL, 0, y0, width, y1)
 
 
 if __name__ == "__main__":
