@@ -488,6 +488,11 @@ class Slice:
                                        "high": y + TRACK * (len(rows) + 1)})
                     y += TRACK * (len(rows) + 1)
                 previous = item[:2] if item[0] == "rail" else item[:1]
+        # a row beside a rail sets its fingers flush with its channel side
+        for index, item in enumerate(self.items):
+            if item["what"] == "row":
+                below, above = self.neighbours(index)
+                item["flush"] = "high" if below and below["what"] == "rail" else "low"
         if self.items[-1]["what"] != "rail":
             raise ValueError("the last tier must end on a rail")
         self.top = y + 0.24 - EDGE
@@ -562,6 +567,10 @@ def facing(column, other_rows):
     return None
 
 
+def bottom(row, w):
+    return row["high"] - w if row["flush"] == "high" else row["low"]
+
+
 def draw_rows(s):
     d = s.d
     npc = []
@@ -570,17 +579,17 @@ def draw_rows(s):
         if item["what"] != "row":
             continue
 
-        # diffusion: one box a finger, all flush with the row's lower edge
+        # diffusion: one box a finger
         for columns in item["strips"]:
             for i, (slot, kind, net, l, w, stagger) in enumerate(columns):
                 if kind == "g":
                     left = slot_x(columns[i - 1][0]) - (0.145 if i == 1 else 0)
                     right = slot_x(columns[i + 1][0]) + (0.145 if i == len(columns) - 2 else 0)
-                    d.box(DIFF, left, item["low"], right, item["low"] + w)
+                    d.box(DIFF, left, bottom(item, w), right, bottom(item, w) + w)
 
     for c in s.columns:
         row, x, net = c["row"], c["x"], c["net"]
-        low = row["low"]
+        low = bottom(row, c["w"])
         if c["kind"] == "c":
             ys = contact_rows(low, low + c["w"])
             for y in ys:
@@ -616,9 +625,9 @@ def draw_rows(s):
         if shared:
             pad = (gap["low"] + gap["high"]) / 2
         elif side == "up":
-            pad = low + w + PAD + 0.55 * c["stagger"]
+            pad = row["high"] + PAD + 0.55 * c["stagger"]
         else:
-            pad = low - PAD - 0.55 * c["stagger"]
+            pad = row["low"] - PAD - 0.55 * c["stagger"]
         d.box(POLY, x - l / 2, min(low - 0.13, pad), x + l / 2, max(low + w + 0.13, pad))
         d.poly_contact(x, pad, max(l, 0.27) / 2)
         d.mcon(x, pad)
