@@ -355,10 +355,11 @@ TIER_A = [
 SPINES = [
     ("VSS", 0.3, MET3), ("VDDP", 11.5, MET3),
     ("R", 0.95, MET3), ("S", 10.85, MET3),
-    ("DF", 1.6, MET3), ("DT", 10.2, MET3),
+    ("SAE", 1.6, MET3), ("SAE", 10.2, MET3),
     ("ST", slot_x(3), MET2), ("SC", slot_x(21), MET2),
     ("DL", slot_x(5.5), MET3), ("DLB", slot_x(18.5), MET3),
-    ("SAE", slot_x(12), MET3), ("PCHB", slot_x(12), MET3),
+    ("DF", slot_x(9), MET3), ("DT", slot_x(15), MET3),
+    ("PCHB", slot_x(12), MET3),
 ]
 
 PORTS = ["BL", "BLB", "DL", "DLB"] + [f"WL{i}" for i in range(16)] + [
@@ -557,14 +558,14 @@ class Slice:
         self.metal1.setdefault(round(x, 3), []).append((min(y0, y1), max(y0, y1), net))
 
 
-def facing(column, other_rows):
-    """The column in the row across the gap at the same slot, if it is a gate of the same net."""
-    for row in other_rows:
-        for columns in row["strips"]:
-            for c in columns:
-                if c[0] == column["slot"] and c[1] == "g" and c[2] == column["net"]:
-                    return row
-    return None
+def facing(s, column, gap):
+    """Whether a gate of the same net across the gap, wired to the same track, shares its poly."""
+    for other in s.columns:
+        if (other is not column and other["kind"] == "g" and other["slot"] == column["slot"]
+                and other["net"] == column["net"] and other["targets"] == column["targets"]
+                and gap in (other["below"], other["above"])):
+            return True
+    return False
 
 
 def bottom(row, w):
@@ -616,13 +617,7 @@ def draw_rows(s):
             side = "down" if side == "up" else "up"
         gap = c["above"] if side == "up" else c["below"]
         l, w = c["l"], c["w"]
-        shared = False
-        if gap and gap["what"] == "tracks":
-            across = [i for i in s.items if i["what"] == "row" and
-                      abs((i["low"] if side == "up" else i["high"]) -
-                          (gap["high"] if side == "up" else gap["low"])) < 1e-6]
-            shared = facing(c, across) is not None
-        if shared:
+        if not on_rail and facing(s, c, gap):
             pad = (gap["low"] + gap["high"]) / 2
         elif side == "up":
             pad = row["high"] + PAD + 0.55 * c["stagger"]
@@ -715,7 +710,7 @@ def main(path):
         d.label(MET2, x, top_edge - 0.8, net, 0.26, 0.3)
 
     # VSS up the left edge to the far tap row of the array
-    xv = dict((net, x) for net, x, _ in SPINES)["VSS"]
+    xv = 0.3
     ytop = top_edge + 2.15
     d.via(xv, ytop)
     d.via2(xv, ytop)
@@ -814,7 +809,8 @@ def draw_spines(s, spans):
 def draw_rails(s, width):
     """Rails with their tap rows, implants and wells, and the supply spines."""
     d = s.d
-    taps = [0.55 + 0.5 * i for i in range(int((width - 1.1) / 0.5) + 1)]
+    count = int((width - 1.1) / 0.5) + 1
+    taps = [(width - (count - 1) * 0.5) / 2 + 0.5 * i for i in range(count)]
     spine = {net: x for net, x, layer in SPINES if net in ("VSS", "VDDP")}
     ys = {"VSS": [], "VDDP": []}
     for item in s.items:
