@@ -5,12 +5,14 @@ import sys
 
 # the slice's nets as the flat extracted netlist names them
 NAMES = {"ST": "xsa_st", "SC": "xsa_sc", "S": "xsa_s", "R": "xsa_r", "LEB": "xsa_leb",
+         "TAIL": "xsa_tail",
          "DL": "dl", "DLB": "dlb", "BL": "bl", "BLB": "blb", "SAE": "sae", "LE": "le",
          "PCHB": "pchb", "RDWB": "rdwb"}
 
-# R is the inverter on ST, S the one on SC; a clock is its own mirror
+# R is the inverter on ST, S the one on SC; a clock is its own mirror, and so is TAIL,
+# which falls with SAE while the latch decides
 MIRROR = {"ST": "SC", "SC": "ST", "DL": "DLB", "DLB": "DL", "BL": "BLB", "BLB": "BL",
-          "R": "S", "S": "R"}
+          "R": "S", "S": "R", "TAIL": "TAIL"}
 CLOCKS = ["SAE", "LE", "LEB", "PCHB", "RDWB"]
 PAIRS = [("ST", "SC", "st"), ("DL", "DLB", "dl"), ("BL", "BLB", "bl")]
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

@@ -701,3 +701,68 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
   split is read at SAE's 50% rise, where ST - SC changes fastest, so it follows where the time
   steps fall. Its floor of 50 mV is least covered at fs (58.1 mV), which moved by 1.2 mV.
 
+
+## Slice redrawn on three tiers
+
+`layout/colslice.py` now reads each device's type, w and l from the block netlists by instance
+name and draws the periphery in three tiers under the column, each written out as rows of
+strips and lists of tracks. Tier (a) holds the precharge, equalizer, mux half and write
+pull-downs, tier (b) the whole amplifier, and tier (c) the output latch over the write data
+latch. Tiers (a) and (b) are mirror images about the slice's centre line, with ST's side on
+the left, and the array is centred so that BL and BLB are mirror images too. The pairs are
+folded TAIL xnt0 ST xnt0 TAIL xnc0 SC xnc0 TAIL xnc1 SC xnc1 TAIL xnt1 ST xnt1 TAIL, the NMOS
+in fingers of 0.9/0.5 and the PMOS, column for column, in fingers of 0.45/0.5, so each gate is
+one poly from the NMOS to the PMOS row. ST and SC leave the pair on met2 spines and have no
+met3. Figures below are from the extracted layout (`signoff extract signoff/colslice.toml
+colslice`, wiring only), and each offset is from `signoff sim signoff/sram32.toml offset
+--corner C --samples 0 -j 1 --out build/signoff/off_C` with the drawing of commit 7500c09.
+
+| | five tiers | three tiers |
+|---|---|---|
+| width x height (um) | 11.8 x 79.4 | 11.8 x 72.8 |
+| BL, BLB (fF) | 9.03, 8.96 | 8.91, 8.85 |
+| DL, DLB (fF) | 7.32, 7.31 | 6.53, 6.56 |
+| ST, SC (fF) | 12.92, 12.57 | 8.90, 9.07 |
+| signal met3 spines (um) | about 175 | 158.5 |
+
+The five-tier figure for met3 is the one given in the design review of the drawn slice (case F4). Of the new
+158.5 um, DT and DF take 70.1 um from the data latch across the amplifier to the pull-downs,
+R and S 38.6 um, SAE 21.3 um, DL and DLB 13.1 um, BL and BLB 11.7 um and PCHB 3.8 um. The
+supplies add 99.2 um. So the tiers did not shorten the met3 much, and DT and DF are the
+first to shorten, for example by moving the DF inverter and the pull-downs' gates nearer.
+
+- **LVS kept the NMOS dummies** (one nfet more than the schematic). A dummy with its gate on
+  VSS and both sides on the pair's outer TAIL contacts is not shorted, and only a device with
+  every terminal on one net is dropped. The NMOS dummies now have their gate on TAIL too.
+- **Nitride crossed diffusion contacts** (KLayout licon.4 and licon.4_a, 22 places). In rows
+  of mixed widths the pads of the narrow fingers sat just above them, inside the contacts of
+  the wide ones. Every finger is now flush with its row's channel side and every pad sits at
+  the row's edge.
+- **R coupled 0.054 fF more onto ST than S onto SC.** The shared-poly rule joined xsn's gate
+  to the pair's SC gate across the gap, although the pair's gate was wired to the other
+  track, and its mirror xrn could not do the same. A gate now shares poly only with a gate
+  wired to the same track. The rails' tap rows were also 0.1 um off centre and are centred.
+- **SAE coupled 0.040 fF more onto ST than onto SC** with one spine on the centre line, and
+  0.056 fF with two spines at slots 8 and 16. The pair keeps ST on its outer drains and inner
+  gates, so any wire that crosses it sees ST's inner gates more than SC's. SAE now runs
+  beside the ST and SC spines, outside the pair, and the static write data spines DT and DF
+  cross it instead.
+- **A VDDP spine at 10.2 um shorted SC** through its via on the rail that SC's met2 spine
+  crosses. The supplies are back at the slice's edges.
+- **R and S over the ST and SC spines left 0.021 fF apart**, because the two core tracks sit
+  at different heights. R and S are back outside them.
+- **ST's and SC's totals stay 1.87% apart** (coupling bench at tt, against 1%), and TAIL
+  couples 0.994 fF onto ST against 0.902 fF onto SC. ST's core track runs beside the NMOS
+  row's TAIL contacts and SC's beside the PMOS row and the VDDP rail, which gives SC 0.29 fF
+  more onto VDDP. With both tracks 1 um from their rows the totals came to 1.68% and TAIL to
+  0.057 fF, but each node gained 1.2 fF and SAE rose to 0.0245 fF, so that was not taken.
+  Two track levels cannot give each net half its length beside each row, because the two
+  jogs must cross. A third level at the pads' height would allow it. This is open.
+- **The extracted slice's offset is +10.5 mV at tt** (ss +8.2, ff +12.1, sf +8.2, fs +9.0),
+  against -0.39 mV for the schematic at tt (`--schematic`, `off_tt_sch`) and a row of
+  2 mV either way. Every coupling from the named nets is now within its row, so the likely cause
+  is the imbalance of the core above: TAIL falls as the latch decides, and 0.09 fF at about
+  60 mV a femtofarad is about 5 mV. The coupling bench now counts TAIL as its own mirror.
+  This is open.
+- **The extraction itself is mirror-invariant.** A mirrored copy of the whole slice gave the
+  same couplings to 0.1 aF, so every imbalance above is in the drawing.
