@@ -309,11 +309,14 @@ TIER_C = [
                   (20, ["L", "xclr", "VSS", "xlen", "LEB"])]),
 ]
 
-# The amplifier, mirrored about slot 12 with ST's side on the left and SC's on the right.
-# Only the pair sits on the centre line: each drain column of ST (6, 18) and SC (10, 14) runs
-# straight from the NMOS to the PMOS row, the gates run through as one poly, and the core's
-# two tracks are of one length and see only ST, SC, TAIL and the rails. ST and SC leave the
-# core on met2 spines at slots 3 and 21, and never on met3.
+# The amplifier, mirrored about slot 12 with ST's side on the left and SC's on the right. The
+# pairs are interdigitated, ST's drains at slots 6 and 14 and SC's at 10 and 18, so that the
+# mirror takes every ST finger onto an SC finger. An ABBA fold put ST's drains outside SC's and
+# left SC 1.9% more capacitance. Each drain column runs straight from the NMOS to the PMOS row
+# and each gate is one poly with its pad in the core. In the core ST runs low on the left and
+# high on the right, and SC the other way round; they cross on the two middle tracks, the only
+# part of the core that the mirror does not match. ST and SC leave the core on met2 spines at
+# slots 3 and 21, and never on met3.
 TIER_B = [
     ("rail", "VSS"),
     ("row", "n", [(4, ["R", "xrn", "VSS"]),
@@ -321,11 +324,12 @@ TIER_B = [
                   (18, ["VSS", "xsn", "S"])]),
     ("tracks", [["R", "S"], "SAE", ("VSS", 3, 21), "TAIL", [("ST", 3, 5), ("SC", 19, 21)]]),
     ("row", "n", [(2, ["TAIL", "dn", "TAIL", "xnt0", "ST", "xnt0", "TAIL", "xnc0", "SC", "xnc0",
-                       "TAIL", "xnc1", "SC", "xnc1", "TAIL", "xnt1", "ST", "xnt1", "TAIL", "dn",
+                       "TAIL", "xnt1", "ST", "xnt1", "TAIL", "xnc1", "SC", "xnc1", "TAIL", "dn",
                        "TAIL"])]),
-    ("tracks", [("ST", 3, 19), None, ("SC", 5, 21)]),
+    ("tracks", [[("ST", 3, 11), ("SC", 13, 21)], ("ST", 11, 14), ("SC", 10, 13),
+                [("SC", 5, 10), ("ST", 14, 19)]]),
     ("row", "p", [(2, ["VDDP", "dp", "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC", "xpc",
-                       "VDDP", "xpc", "SC", "xpc", "VDDP", "xpt", "ST", "xpt", "VDDP", "dp",
+                       "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC", "xpc", "VDDP", "dp",
                        "VDDP"])]),
     ("rail", "VDDP"),
     ("row", "p", [(2, ["R", "xrp", "VDDP"]),
@@ -351,12 +355,14 @@ TIER_A = [
 ]
 
 # vertical wires between tracks, (net, x, layer): VSS and VDDP take their rails, the others
-# every track of their net. Each left one has its mirror on the right.
+# every track of their net whose span covers them, and a met1 jog only tracks with a span.
+# Each left one has its mirror on the right.
 SPINES = [
     ("VSS", 0.3, MET3), ("VDDP", 11.5, MET3),
     ("R", 0.95, MET3), ("S", 10.85, MET3),
     ("SAE", 1.6, MET3), ("SAE", 10.2, MET3),
     ("ST", slot_x(3), MET2), ("SC", slot_x(21), MET2),
+    ("SC", slot_x(10), MET1), ("ST", slot_x(14), MET1),
     ("DL", slot_x(5.5), MET3), ("DLB", slot_x(18.5), MET3),
     ("DF", slot_x(9), MET3), ("DT", slot_x(15), MET3),
     ("PCHB", slot_x(12), MET3),
@@ -524,10 +530,21 @@ class Slice:
             below, above = self.neighbours(index)
             for columns in item["strips"]:
                 for column in columns:
-                    self.columns.append(self.target(item, below, above, column))
+                    self.columns.append(self.target(index, below, above, column))
 
-    def target(self, row, below, above, column):
+    def gate_across(self, index, side, slot, net):
+        """Whether the other type's row across the gap on that side has a gate of the net at the slot."""
+        other = index + (2 if side == "up" else -2)
+        if not 0 <= other < len(self.items) or self.items[other]["what"] != "row":
+            return False
+        if self.items[other]["kind"] == self.items[index]["kind"]:
+            return False
+        return any(c[0] == slot and c[1] == "g" and c[2] == net
+                   for columns in self.items[other]["strips"] for c in columns)
+
+    def target(self, index, below, above, column):
         """Where a column connects: its rail and shields, or the nearest track of its net."""
+        row = self.items[index]
         slot, kind, net, l, w, stagger = column
         x = slot_x(slot)
         rails = [(side, item["y"]) for side, item in (("down", below), ("up", above))
@@ -544,7 +561,12 @@ class Slice:
             middle = (row["low"] + row["high"]) / 2
             tracks.sort(key=lambda t: abs(t[1] - middle))
             if len(tracks) > 1 and abs(abs(tracks[0][1] - middle) - abs(tracks[1][1] - middle)) < 1e-6:
-                raise ValueError(f"{net} at slot {slot} is as near to two tracks: give them spans")
+                # a gate whose poly runs on into the other type's row takes the track between them
+                across = [t for t in tracks[:2] if kind == "g" and self.gate_across(index, t[0], slot, net)]
+                if len(across) != 1:
+                    raise ValueError(f"{net} at slot {slot} is as near to two tracks: give them spans")
+                tracks.remove(across[0])
+                tracks.insert(0, across[0])
             targets = tracks[:1]
         if not targets:
             raise ValueError(f"{net} at slot {slot} reaches no track or rail")
@@ -559,12 +581,18 @@ class Slice:
 
 
 def facing(s, column, gap):
-    """Whether a gate of the same net across the gap, wired to the same track, shares its poly."""
+    """Whether a gate of the same net across the gap shares its poly: wired to the same track,
+    or, from a row of the other type, to tracks in this gap."""
+    def inside(c):
+        return all(gap["low"] < y < gap["high"] for _, y in c["targets"])
+
     for other in s.columns:
         if (other is not column and other["kind"] == "g" and other["slot"] == column["slot"]
-                and other["net"] == column["net"] and other["targets"] == column["targets"]
-                and gap in (other["below"], other["above"])):
-            return True
+                and other["net"] == column["net"] and gap in (other["below"], other["above"])):
+            if other["targets"] == column["targets"]:
+                return True
+            if other["row"]["kind"] != column["row"]["kind"] and inside(other) and inside(column):
+                return True
     return False
 
 
@@ -753,10 +781,7 @@ def draw_tracks(s):
     for net, x, layer in SPINES:
         if net in ("VSS", "VDDP"):
             continue
-        ys = [y for item in s.items if item["what"] == "tracks"
-              for row, y in zip(item["rows"], item["ys"]) for name, _, _ in row if name == net]
-        if not ys:
-            raise ValueError(f"spine {net} reaches no track")
+        ys = spine_heights(s, net, x, layer)
         for y in ys:
             s.reach.setdefault((net, y), []).append(x)
     spans = {}
@@ -782,12 +807,38 @@ def draw_tracks(s):
     return spans
 
 
+def spine_heights(s, net, x, layer):
+    """Tracks a spine joins: those of its net drawn as long as needed or whose span covers it."""
+    ys = []
+    for item in s.items:
+        if item["what"] != "tracks":
+            continue
+        for row, y in zip(item["rows"], item["ys"]):
+            for name, first, last in row:
+                if name != net:
+                    continue
+                if first is None and layer == MET1:
+                    continue
+                if first is not None and not slot_x(first) - 1e-6 <= x <= slot_x(last) + 1e-6:
+                    continue
+                ys.append(y)
+    if len(ys) < (2 if layer == MET1 else 1):
+        raise ValueError(f"spine {net} at x = {x:.2f} joins too few tracks")
+    return sorted(ys)
+
+
 def draw_spines(s, spans):
     d = s.d
     for net, x, layer in SPINES:
         if net in ("VSS", "VDDP"):
             continue
-        ys = sorted(y for y, _, _ in spans[net])
+        ys = spine_heights(s, net, x, layer)
+        if layer == MET1:
+            for y in ys:
+                d.via(x, y, "y", "x")
+            d.box(MET1, x - 0.13, ys[0] - 0.16, x + 0.13, ys[-1] + 0.16)
+            s.add_metal1(x, ys[0] - 0.16, ys[-1] + 0.16, net)
+            continue
         if layer == MET3:
             for y in ys:
                 d.via2(x, y, "x")
