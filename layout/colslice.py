@@ -313,10 +313,12 @@ TIER_C = [
 # pairs are interdigitated, ST's drains at slots 6 and 14 and SC's at 10 and 18, so that the
 # mirror takes every ST finger onto an SC finger. An ABBA fold put ST's drains outside SC's and
 # left SC 1.9% more capacitance. Each drain column runs straight from the NMOS to the PMOS row
-# and each gate is one poly with its pad in the core. In the core ST runs low on the left and
-# high on the right, and SC the other way round; they cross on the two middle tracks, the only
-# part of the core that the mirror does not match. ST and SC leave the core on met2 spines at
-# slots 3 and 21, and never on met3.
+# and each gate is one poly with its pad in the core. In the core ST runs on the low track at
+# both ends and on the high one between, and SC the other way round, so each spends as long
+# beside the NMOS row as beside the PMOS row. They cross twice on the two middle tracks, and
+# the mirror does not match the crossings: one crossing with ST on the lower middle track left
+# SC 0.2% heavier and 1.3 mV of offset, two of them leave 0.05%. ST and SC leave the core on
+# met2 spines at slots 3 and 21, and never on met3.
 TIER_B = [
     ("rail", "VSS"),
     ("row", "n", [(4, ["R", "xrn", "VSS"]),
@@ -326,8 +328,8 @@ TIER_B = [
     ("row", "n", [(2, ["TAIL", "dn", "TAIL", "xnt0", "ST", "xnt0", "TAIL", "xnc0", "SC", "xnc0",
                        "TAIL", "xnt1", "ST", "xnt1", "TAIL", "xnc1", "SC", "xnc1", "TAIL", "dn",
                        "TAIL"])]),
-    ("tracks", [[("ST", 3, 11), ("SC", 13, 21)], ("ST", 11, 14), ("SC", 10, 13),
-                [("SC", 5, 10), ("ST", 14, 19)]]),
+    ("tracks", [[("ST", 3, 6), ("SC", 10, 15), ("ST", 17, 19)], [("ST", 6, 9), ("ST", 14, 17)],
+                [("SC", 7, 10), ("SC", 15, 18)], [("SC", 5, 7), ("ST", 9, 14), ("SC", 18, 21)]]),
     ("row", "p", [(2, ["VDDP", "dp", "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC", "xpc",
                        "VDDP", "xpt", "ST", "xpt", "VDDP", "xpc", "SC", "xpc", "VDDP", "dp",
                        "VDDP"])]),
@@ -362,7 +364,8 @@ SPINES = [
     ("R", 0.95, MET3), ("S", 10.85, MET3),
     ("SAE", 1.6, MET3), ("SAE", 10.2, MET3),
     ("ST", slot_x(3), MET2), ("SC", slot_x(21), MET2),
-    ("SC", slot_x(10), MET1), ("ST", slot_x(14), MET1),
+    ("ST", slot_x(6), MET1), ("SC", slot_x(10), MET1), ("ST", slot_x(14), MET1),
+    ("SC", slot_x(18), MET1),
     ("DL", slot_x(5.5), MET3), ("DLB", slot_x(18.5), MET3),
     ("DF", slot_x(9), MET3), ("DT", slot_x(15), MET3),
     ("PCHB", slot_x(12), MET3),
@@ -530,21 +533,10 @@ class Slice:
             below, above = self.neighbours(index)
             for columns in item["strips"]:
                 for column in columns:
-                    self.columns.append(self.target(index, below, above, column))
+                    self.columns.append(self.target(item, below, above, column))
 
-    def gate_across(self, index, side, slot, net):
-        """Whether the other type's row across the gap on that side has a gate of the net at the slot."""
-        other = index + (2 if side == "up" else -2)
-        if not 0 <= other < len(self.items) or self.items[other]["what"] != "row":
-            return False
-        if self.items[other]["kind"] == self.items[index]["kind"]:
-            return False
-        return any(c[0] == slot and c[1] == "g" and c[2] == net
-                   for columns in self.items[other]["strips"] for c in columns)
-
-    def target(self, index, below, above, column):
+    def target(self, row, below, above, column):
         """Where a column connects: its rail and shields, or the nearest track of its net."""
-        row = self.items[index]
         slot, kind, net, l, w, stagger = column
         x = slot_x(slot)
         rails = [(side, item["y"]) for side, item in (("down", below), ("up", above))
@@ -561,12 +553,7 @@ class Slice:
             middle = (row["low"] + row["high"]) / 2
             tracks.sort(key=lambda t: abs(t[1] - middle))
             if len(tracks) > 1 and abs(abs(tracks[0][1] - middle) - abs(tracks[1][1] - middle)) < 1e-6:
-                # a gate whose poly runs on into the other type's row takes the track between them
-                across = [t for t in tracks[:2] if kind == "g" and self.gate_across(index, t[0], slot, net)]
-                if len(across) != 1:
-                    raise ValueError(f"{net} at slot {slot} is as near to two tracks: give them spans")
-                tracks.remove(across[0])
-                tracks.insert(0, across[0])
+                raise ValueError(f"{net} at slot {slot} is as near to two tracks: give them spans")
             targets = tracks[:1]
         if not targets:
             raise ValueError(f"{net} at slot {slot} reaches no track or rail")
@@ -793,7 +780,8 @@ def draw_tracks(s):
             for net, first, last in row:
                 xs = s.reach.get((net, y), [])
                 if first is not None:
-                    xs = xs + [slot_x(first), slot_x(last)]
+                    x0, x1 = slot_x(first), slot_x(last)
+                    xs = [x for x in xs if x0 - 1e-6 <= x <= x1 + 1e-6] + [x0, x1]
                 if not xs:
                     raise ValueError(f"track {net} at y = {y:.2f} reaches nothing")
                 x0, x1 = min(xs) - 0.16, max(xs) + 0.16
