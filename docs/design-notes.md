@@ -709,27 +709,31 @@ name and draws the periphery in three tiers under the column, each written out a
 strips and lists of tracks. Tier (a) holds the precharge, equalizer, mux half and write
 pull-downs, tier (b) the whole amplifier, and tier (c) the output latch over the write data
 latch. Tiers (a) and (b) are mirror images about the slice's centre line, with ST's side on
-the left, and the array is centred so that BL and BLB are mirror images too. The pairs are
-folded TAIL xnt0 ST xnt0 TAIL xnc0 SC xnc0 TAIL xnc1 SC xnc1 TAIL xnt1 ST xnt1 TAIL, the NMOS
-in fingers of 0.9/0.5 and the PMOS, column for column, in fingers of 0.45/0.5, so each gate is
+the left, and the array is centred so that BL and BLB are mirror images too. The pairs were
+first folded TAIL xnt0 ST xnt0 TAIL xnc0 SC xnc0 TAIL xnc1 SC xnc1 TAIL xnt1 ST xnt1 TAIL
+(ABBA) and are now interdigitated, as the next subsection describes. The NMOS is drawn in
+fingers of 0.9/0.5 and the PMOS, column for column, in fingers of 0.45/0.5, so each gate is
 one poly from the NMOS to the PMOS row. ST and SC leave the pair on met2 spines and have no
 met3. Figures below are from the extracted layout (`signoff extract signoff/colslice.toml
 colslice`, wiring only), and each offset is from `signoff sim signoff/sram32.toml offset
---corner C --samples 0 -j 1 --out build/signoff/off_C` with the drawing of commit 7500c09.
+--corner C --samples 0 -j 1 --out build/signoff/off_C`, with the drawing of commit 7500c09
+for three tiers and of commit 1b99e61 for the interdigitated pairs.
 
-| | five tiers | three tiers |
-|---|---|---|
-| width x height (um) | 11.8 x 79.4 | 11.8 x 72.8 |
-| BL, BLB (fF) | 9.03, 8.96 | 8.91, 8.85 |
-| DL, DLB (fF) | 7.32, 7.31 | 6.53, 6.56 |
-| ST, SC (fF) | 12.92, 12.57 | 8.90, 9.07 |
-| signal met3 spines (um) | about 175 | 158.5 |
+| | five tiers | three tiers | interdigitated |
+|---|---|---|---|
+| width x height (um) | 11.8 x 79.4 | 11.8 x 72.8 | 11.8 x 73.3 |
+| BL, BLB (fF) | 9.03, 8.96 | 8.91, 8.85 | 8.91, 8.85 |
+| DL, DLB (fF) | 7.32, 7.31 | 6.53, 6.56 | 6.53, 6.56 |
+| ST, SC (fF) | 12.92, 12.57 | 8.90, 9.07 | 9.77, 9.76 |
+| signal met3 spines (um) | about 175 | 158.5 | 161.5 |
 
 The five-tier figure for met3 is the one given in the design review of the drawn slice (case F4). Of the new
 158.5 um, DT and DF take 70.1 um from the data latch across the amplifier to the pull-downs,
 R and S 38.6 um, SAE 21.3 um, DL and DLB 13.1 um, BL and BLB 11.7 um and PCHB 3.8 um. The
 supplies add 99.2 um. So the tiers did not shorten the met3 much, and DT and DF are the
 first to shorten, for example by moving the DF inverter and the pull-downs' gates nearer.
+The interdigitated drawing has 3 um more signal met3 and 1 um more of the supplies, because
+its core is 0.5 um taller.
 
 - **LVS kept the NMOS dummies** (one nfet more than the schematic). A dummy with its gate on
   VSS and both sides on the pair's outer TAIL contacts is not shorted, and only a device with
@@ -757,12 +761,92 @@ first to shorten, for example by moving the DF inverter and the pull-downs' gate
   more onto VDDP. With both tracks 1 um from their rows the totals came to 1.68% and TAIL to
   0.057 fF, but each node gained 1.2 fF and SAE rose to 0.0245 fF, so that was not taken.
   Two track levels cannot give each net half its length beside each row, because the two
-  jogs must cross. A third level at the pads' height would allow it. This is open.
+  jogs must cross. The interdigitated pairs below close this.
 - **The extracted slice's offset is +10.5 mV at tt** (ss +8.2, ff +12.1, sf +8.2, fs +9.0),
   against -0.39 mV for the schematic at tt (`--schematic`, `off_tt_sch`) and a row of
   2 mV either way. Every coupling from the named nets is now within its row, so the likely cause
   is the imbalance of the core above: TAIL falls as the latch decides, and 0.09 fF at about
   60 mV a femtofarad is about 5 mV. The coupling bench now counts TAIL as its own mirror.
-  This is open.
+  The subsection below measures the cause and closes this.
 - **The extraction itself is mirror-invariant.** A mirrored copy of the whole slice gave the
   same couplings to 0.1 aF, so every imbalance above is in the drawing.
+
+### Interdigitated pairs and the offset of the drawn slice
+
+The offset of the three-tier slice was measured against capacitance first. In a scratch copy
+of the tt offset run (`off_tt`, extracted slice, mismatch off), a capacitor was added to VSS
+inside the slice and the bisection was run to 0.02 mV instead of 0.78 mV.
+
+| capacitor added at tt | offset (mV) |
+|---|---|
+| none | +10.46 |
+| 0.1 fF on SC | +12.98 |
+| 0.2 fF on SC | +15.49 |
+| 0.1 fF on ST | +7.92 |
+| 0.2 fF on ST | +5.36 |
+
+So 0.1 fF moves the offset by 2.5 mV, about 25 mV a femtofarad, and the heavier node wins the
+decision. The 0.17 fF between the totals explained only 4.3 mV of the 10.5 mV. When every
+capacitor from ST and SC was set to the mean of it and its mirror on the other node, the
+offset fell to -0.06 mV. Doing so for VDDP and VSS alone gave +3.72 mV, for TAIL alone +7.97
+mV, and for the clocks, R, DL and the reset stacks' nodes +8.17 mV. The junctions were equal
+(ad plus as 1.83 um2 and 12.1 um of perimeter a node, ten terminals each), so all of the
+offset was wiring capacitance. SC's 0.29 fF more onto VDDP came from the fold: the ABBA
+pairs put ST's drain columns at the pair's ends and SC's inside, and no track order can
+make those two environments equal.
+
+The pairs are now interdigitated, TAIL xnt0 ST xnt0 TAIL xnc0 SC xnc0 TAIL xnt1 ST xnt1 TAIL
+xnc1 SC xnc1 TAIL, in both rows, so the mirror about the centre line takes every ST finger,
+drain column and gate onto an SC one. Every drain is still between two fingers of its own
+device, with the dummies at the ends. The core has four tracks. ST runs on the lowest at both
+ends and on the highest between, and SC the other way round, so each spends as long beside
+the NMOS row as beside the PMOS row. They swap twice on the two middle tracks, through the
+drain columns and the gate pads. The crossings cannot be mirror images, because a net that
+crosses the centre line meets its own mirror there. ST takes the lower middle track at both
+crossings, which is the order that left the totals equal. A gate pad in the core now joins
+an NMOS and a PMOS gate of one net even when they are wired to different tracks, and such a
+pad is the jog between those tracks. Spines join only the tracks whose span covers them.
+
+| figure | three tiers | interdigitated | limit |
+|---|---|---|---|
+| coupling_clock_st_ff | 0.0164 (SAE) | 0.0025 (SAE) | 0.02 |
+| coupling_other_st_ff | 0.0921 (TAIL) | 0.0132 (TAIL) | 0.05 |
+| coupling_clock_dl_ff | 0.0007 | 0.0007 | 0.02 |
+| coupling_other_dl_ff | 0.0187 | 0.0187 | 0.05 |
+| coupling_clock_bl_ff | 0.0000 | 0.0000 | 0.02 |
+| coupling_other_bl_ff | 0.0187 | 0.0187 | 0.05 |
+| coupling_total_pct | 1.87 | 0.051 | 1 |
+| offset at tt, ss, ff, sf, fs (mV) | +10.55, +8.20, +12.11, +8.20, +8.98 | +0.39 at all five | 2 either way |
+
+The coupling figures are from `signoff run signoff/colslice.toml -j 3` (build/signoff/colslice)
+on the extracted slice. The offsets are from the offset bench on the extracted slice with
+mismatch off. Each is the midpoint of a 0.78 mV bracket, so +0.39 means between 0 and 0.78 mV.
+The same scratch bisection to 0.02 mV gave +0.38 mV at tt, against -0.39 mV for the
+schematic. DRC and LVS are clean, and slice_bits reads 2 of 2 at every corner.
+
+- **Tracks at different heights were not the cause.** With the ABBA pairs kept, ST and SC
+  each ran half their length beside each row on three tracks, and the totals stayed 1.84%
+  apart, with SAE 0.025 fF apart. Interdigitated pairs on a first choice of three tracks
+  came to 0.18%, with TAIL 0.061 fF apart.
+- **One crossing left 0.2%.** With ST low on the left and high on the right, the single
+  crossing took ST onto the lower middle track and SC's pad jog across both middle tracks.
+  SC came out 0.02 fF heavier, and TAIL onto ST 0.014 fF more, which gave +1.33 mV at tt
+  (scratch bisection). Reversing the crossing only reversed the sign. Two crossings, each
+  the other's reverse in pad jogs, brought the offset to +0.38 mV.
+- **Met1 through the whole core** at every drain and pad, so that any track could jog
+  anywhere, gave 0.27% and added 1.1 fF to each node. It was not taken.
+- **A spine joined every track of its net**, so ST's met2 spine at slot 3 reached ST's
+  high segment on the far side of SC's and drew it over SC. Two segments of one net at one
+  height were also drawn as one span. Spines and track segments now keep to their spans.
+- **Each latch node carries 0.7 fF more** (9.77 fF of wire on ST against 8.90 before),
+  because of the crossings and the fourth track. The slice is 0.5 um taller.
+- **The pairs' centroids are 1.8 um apart.** A linear gradient across the pair now adds its
+  slope times 1.8 um to the offset, for example 1.8 mV at 1 mV/um. The extraction and the
+  benches model no gradient, so no figure above includes it.
+- **The isolation fault is no longer caught** by slice_bits. With RDWB following PCHB, the
+  isolation is shut through the read, and in a scratch run of the faulted slice at tt ST
+  stood 2 mV above SC when SAE rose, coupled from DL and DLB while the isolation was shut. With the 10 mV offset gone, 2 mV of the right sign is enough, and both reads come
+  out right at every corner. A pattern that reads a cell written before the other one (write
+  1 to row 0, write 0 to row 1, read row 0, then row 1) also read correctly, so the fault
+  needs a row that reads ST - SC at SAE, such as split_mv of the patterns bench (at least
+  50 mV). This is open.
