@@ -822,7 +822,10 @@ The coupling figures are from `signoff run signoff/colslice.toml -j 3` (build/si
 on the extracted slice. The offsets are from the offset bench on the extracted slice with
 mismatch off. Each is the midpoint of a 0.78 mV bracket, so +0.39 means between 0 and 0.78 mV.
 The same scratch bisection to 0.02 mV gave +0.38 mV at tt, against -0.39 mV for the
-schematic. DRC and LVS are clean, and slice_bits reads 2 of 2 at every corner.
+schematic. DRC and LVS are clean, and slice_bits reads 2 of 2 at every corner. In a scratch
+copy with the pair halves set from 1.2 to 3.0 um for the NMOS and from 1.68 to 3.0 um for the
+PMOS (four fingers of at least 0.42 um), the script drew a clean, matching slice every time,
+with the totals within 0.063% and TAIL 0.012 to 0.015 fF apart.
 
 - **Tracks at different heights were not the cause.** With the ABBA pairs kept, ST and SC
   each ran half their length beside each row on three tracks, and the totals stayed 1.84%
