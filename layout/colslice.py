@@ -311,14 +311,12 @@ TIER_C = [
 
 # The amplifier, mirrored about slot 12 with ST's side on the left and SC's on the right. The
 # pairs are interdigitated, ST's drains at slots 6 and 14 and SC's at 10 and 18, so that the
-# mirror takes every ST finger onto an SC finger. An ABBA fold put ST's drains outside SC's and
-# left SC 1.9% more capacitance. Each drain column runs straight from the NMOS to the PMOS row
-# and each gate is one poly with its pad in the core. In the core ST runs on the low track at
-# both ends and on the high one between, and SC the other way round, so each spends as long
-# beside the NMOS row as beside the PMOS row. They cross twice on the two middle tracks, and
-# the mirror does not match the crossings: one crossing with ST on the lower middle track left
-# SC 0.2% heavier and 1.3 mV of offset, two of them leave 0.05%. ST and SC leave the core on
-# met2 spines at slots 3 and 21, and never on met3.
+# mirror takes every ST finger onto an SC finger. An ABBA fold put ST's drains outside SC's
+# and left SC 1.9% more capacitance. Each drain column runs straight from the NMOS to the PMOS
+# row and each gate is one poly with its pad in the core. In the core ST runs low at both ends
+# and high between, and SC the other way round. They cross twice on the two middle tracks, with
+# ST on the lower one both times, because one crossing alone left SC 0.2% heavier. ST and SC
+# leave the core on met2 spines at slots 3 and 21, and never on met3.
 TIER_B = [
     ("rail", "VSS"),
     ("row", "n", [(4, ["R", "xrn", "VSS"]),
