@@ -827,6 +827,12 @@ copy with the pair halves set from 1.2 to 3.0 um for the NMOS and from 1.68 to 3
 PMOS (four fingers of at least 0.42 um), the script drew a clean, matching slice every time,
 with the totals within 0.063% and TAIL 0.012 to 0.015 fF apart.
 
+With mismatch on, 40 samples of the offset bench on the extracted slice (`--samples 40 -j 3
+--out build/signoff/off40_C`) gave a sigma of 5.87 mV at tt, 5.46 at ss and 5.97 at ff,
+against 8 mV for sa_offset_mv. Their means were -1.39, -1.54 and -1.78 mV. The same 40 draws
+are used at each corner, and the mean of 40 samples is only known to about 0.9 mV, so these
+means agree with the +0.39 mV found with mismatch off.
+
 - **Tracks at different heights were not the cause.** With the ABBA pairs kept, ST and SC
   each ran half their length beside each row on three tracks, and the totals stayed 1.84%
   apart, with SAE 0.025 fF apart. Interdigitated pairs on a first choice of three tracks
