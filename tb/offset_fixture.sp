@@ -66,12 +66,12 @@ xsa6 dlo dlbo sae rdwb le qclr qi6 pchb vddp 0 senseamp
 xsa7 dlo dlbo sae rdwb le qclr qi7 pchb vddp 0 senseamp
 
 * gate loads of the blocks not in this bench, the core's wire estimates (20 fF a net) and the
-* other seven slices' own extracted tracks (PCHB 8.5, SAE 7.5, RDWB 2.0, LE 7.0 fF a slice)
+* other seven slices' own extracted tracks (PCHB 4.1, SAE 9.8, RDWB 2.0, LE 2.7 fF a slice)
 * PCHB: 15 more columns' precharge and equalizer gates (2.5 um each)
-cpchb pchb 0 140f
-csae sae 0 75f
+cpchb pchb 0 110f
+csae sae 0 89f
 crdwb rdwb 0 35f
-cle le 0 70f
+cle le 0 39f
 * WLEN: 4 predecoder gates, the LCLK gate and the precharge replica; WEN and LCLK: 7 more
 * write drivers and the latches
 cwlen wlen 0 45f
