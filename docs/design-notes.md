@@ -701,3 +701,50 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
   split is read at SAE's 50% rise, where ST - SC changes fastest, so it follows where the time
   steps fall. Its floor of 50 mV is least covered at fs (58.1 mV), which moved by 1.2 mV.
 
+
+## Sense amplifier sized from its offset budget
+
+The amplifier was shrunk from its first sizes (NMOS 8/0.5 and PMOS 4/0.5 a side, tail 6 um,
+reset stacks 2 um) to meet active power, keeping its offset near 6 mV sigma. Figures are from
+the schematic slice unless the drawn slice is named; offsets are the offset bench's 40-sample
+sigma, power the power bench at tt. The sizes, the Pelgrom predictions and the split by block
+are in the sizing notes (sense amplifier; active power budget).
+
+- **Pairs at 0.45 times the first area** (NMOS halves 1.8/0.5, PMOS 1.8/0.5; tail, reset
+  stacks and output side at half). Offset 6.12 mV at tt, 5.39 mV at ss, 6.41 mV at ff and
+  6.18 mV at fs (`signoff sim signoff/sram32.toml offset --corner C --schematic --samples 40
+  -j 3 --out build/signoff/offset_C`), against 5.84 mV predicted; mismatch-free means between
+  -1.2 and +0.4 mV. Active power 0.4757 mW (`power_a1`), access at ss 2.250 ns at -40 C and
+  2.091 ns at 85 C (`access_a1`). At ff, 6.41 mV with a 2 mV mean would need 81 mV of split
+  against the 76 mV that the split rows hold, so the pairs were widened to half the first area
+  (halves 2/0.5, PMOS 2/0.5): 5.68 mV at tt and 6.01 mV at ff (`offset_tt_b`, `offset_ff_b`).
+- **The patterns bench stops on the schematic slice** after its whole run, at "no such vector
+  xcore.xslice0.xsa_st": its probes name the drawn slice's flat nets. The schematic splits
+  here come from scratch copies of the deck that signoff assembled, with the probes renamed to
+  xsa.st and the checker's columns named back, run with the same ngspice settings.
+- **The split on the schematic says little about the drawn slice.** At fs the schematic keeps
+  231 mV on each polarity (first cut), where the first drawn slice kept 57 mV, since the drawn
+  spines on ST and SC set how far they follow the data lines. An early extraction of the
+  three-tier slice, drawn with the 0.45 sizes, kept 117.1 mV on reads of 1 and 117.9 mV on
+  reads of 0 at fs, with DL - DLB at 145 mV (`signoff sim signoff/sram32.toml patterns
+  --corner fs -j 1 --out build/signoff/pat_fs_drawn`, 512 of 512 bits). That is 41 mV above
+  the floor, so the read wordline pulse and the sense chain stay as they were.
+- **Drivers for the halved loads, first cut.** PCHB's load fell from about 72 to 56 um of gate
+  and SAE's and LE's to half. PCHB went to 20 and 2 um (from 24 and 2.5) with its NAND's
+  pull-downs at 5 um, SAE to 6 and 2 um, LE to 2.5 and 1 um. Active power fell to 0.4714 mW
+  (`power_a2`), but access at ss -40 C rose from 2.250 to 2.351 ns (`access_a2`). Scratch
+  copies of that access run with the old SAE driver gave 2.316 ns, and with the old SAE and
+  LE drivers 2.245 ns: LE's rise lets the output latch move, so at ss it is on the access path.
+  Fix: SAE and LE keep their first widths, which on half the load cost 2.2 uA at tt and buy
+  back 105 ps; PCHB keeps its smaller driver.
+
+Each power figure is `signoff sim signoff/sram32.toml power --corner tt --schematic -j 1 --out
+build/signoff/power_aN`, with 88 of 88 bits read, and each access figure `signoff sim
+signoff/sram32.toml access --corner ss --schematic --at temp=-40,85 -j 1 --out
+build/signoff/access_aN`.
+
+| attempt | change | active power, tt, schematic | access at ss, -40 C and 85 C |
+|---|---|---|---|
+| 1 | pairs 0.45x; tail, reset stacks, output side 0.5x (`power_a1`) | 0.4757 mW (264.2 uA) | 2.250 and 2.091 ns |
+| 2 | pairs 0.5x; PCHB, SAE and LE drivers for the smaller loads (`power_a2`) | 0.4714 mW (261.9 uA) | 2.351 and 2.169 ns |
+| 3 | as 2, SAE and LE drivers at their first widths (`power_a3`) | 0.4753 mW (264.1 uA) | 2.246 and 2.090 ns |

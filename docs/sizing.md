@@ -42,30 +42,48 @@ sigma, which covers every row. The budget below uses the model's coefficients.
 
 ## Sense amplifier
 
-The offset limit is 8 mV sigma, untrimmed. Because a 40-sample sigma can read 11% high, we aim at
-4 to 5 mV. In the latch both cross-coupled pairs act at the decision, the PMOS pair referred to the
-input through the ratio of transconductances, which at equal current is the ratio of overdrives:
+The offset limit is 8 mV sigma, untrimmed. The pairs are sized for about 6 mV, and no larger,
+because every read recharges their gates (active power budget, below). The split that the
+amplifier needs follows its offset: a cell four sigma weak keeps about half the nominal split
+(bitline split, below), so each polarity's least split at SAE must reach 2 x (6 sigma + |mean|),
+76 mV for 6 mV of sigma and a 2 mV mean. In the latch both cross-coupled pairs act at the
+decision, the PMOS pair referred to the input through the ratio of transconductances, which at
+equal current is the ratio of overdrives r = Vov,n / Vov,p:
 
-    sigma^2(Vos) = sigma^2(dVth,n) + (Vov,n / Vov,p)^2 sigma^2(dVth,p)
+    sigma^2(Vos) = sigma^2(dVth,n) + r^2 sigma^2(dVth,p)
 
-| choice | pair sigma(dVth) |
-|---|---|
-| NMOS 8/0.5 a side, as two 4/0.5 instances (common centroid later) | 2.80 mV |
-| PMOS 4/0.5 a side | 5.86 mV |
+Each side of the NMOS pair is two instances for common centroid, each with its own mismatch draw,
+so the NMOS pair's sigma(dVth) is that of one half. The PMOS pair was first 4/1, but at L = 1 the
+latch regenerated with a 7 to 8 ns time constant near its trip point at ss, so both pairs are at
+L = 0.5, where the nfet size factors stay near 1.3. The first amplifier, NMOS 8/0.5 and PMOS 4/0.5
+a side, measured 3.68 mV at tt on the schematic, which r = 0.41 fits. The predictions below use
+that ratio.
 
-The NMOS pair has W/L = 16 against the PMOS pair's 8, so at the same current its overdrive is
-roughly 0.7 times the PMOS pair's. The PMOS term then contributes about 4 mV and the total is
-about 5 mV. The PMOS pair was first 4/1 (4.14 mV, total about 3.5 mV), but at L = 1 the latch
-regenerated with a 7 to 8 ns time constant near its trip point at ss; at L = 0.5 it keeps the
-offset within the 4 to 5 mV target. A single 2 um^2 NMOS pair would have given 7 to 9 mV, which is why the NMOS side is large.
-L = 0.5 keeps the nfet size factors near 1.1; at L = 0.15 they triple the sigma.
+| pairs, a side (um) | NMOS pair sigma(dVth) | PMOS pair sigma(dVth) | predicted sigma(Vos) | measured sigma, tt / ss / ff / fs |
+|---|---|---|---|---|
+| NMOS 8/0.5 (two 4/0.5), PMOS 4/0.5 | 2.80 mV | 5.86 mV | 3.68 mV (fitted) | 3.68 / 3.36 / 3.67 / - mV |
+| NMOS 3.6/0.5 (two 1.8/0.5), PMOS 1.8/0.5 | 4.63 mV | 8.73 mV | 5.84 mV | 6.12 / 5.39 / 6.41 / 6.18 mV |
+| NMOS 4/0.5 (two 2/0.5), PMOS 2/0.5, as built | 4.31 mV | 8.28 mV | 5.47 mV | 5.75 / - / 6.01 / 5.64 mV |
 
-The offset bench (bisection on the column slice, 40 samples, schematic) gave a sigma of 3.68 mV at
-tt, 3.36 mV at ss and 3.67 mV at ff in the whole signoff run recorded in the README, below the
-5 mV estimated here: the overdrive ratio at the decision is lower than the rough 0.7 assumed.
-On the drawn slice, fired by the macro's own timing block with the load of eight amplifiers,
-the sigma is 3.90 mV at tt, 3.56 mV at ss and 4.11 mV at ff (40 samples each, the clean-clone CI
-run of the README), still under the estimate.
+The measured figures are the offset bench's 40-sample sigma on the schematic slice, fired by the
+macro's timing block with the load of eight amplifiers (`signoff sim signoff/sram32.toml offset
+--corner C --schematic --samples 40`, runs `offset_C` for the middle row and `offset_C_c` for the
+last, `offset_fs_b` at fs with the SAE and LE drivers a little smaller; the first row is the
+whole signoff run recorded in the README). They read 4 to 10% above
+the prediction at tt, ff and fs, within the 11% that a 40-sample sigma can stray; fitting r to
+them gives about 0.46, as the first amplifier's drawn slice did (3.90 mV at tt). At 0.45 times
+the first area ff read 6.41 mV, and with the mean at its 2 mV bound the split would have needed
+81 mV, so the pairs were widened to half the first area, which brings ff to 6.0 mV.
+
+The 40-sample means are within 1.2 mV of zero at every corner (-1.2 mV at ff), and the
+mismatch-free runs give -0.4 mV at tt, +0.4 at ss, -0.4 at ff and -0.4 at fs for the pairs as
+built (schematic). On the drawn slice the mean is the layout's coupling, which its own rows hold
+within 2 mV.
+
+The tail is 3 um, half its first width with the pair: at ss the decision stays well inside the
+access time, and SAE carries 5 um of gate a column (tail and the inner reset devices) instead of
+10. The reset stacks, the S and R inverters, RB, LEB and the output latch stacks are at half
+their first widths as well; the QI driver keeps its size for the 30 fF of the Q path.
 
 ## Bit cell
 
@@ -79,47 +97,61 @@ sigma over 40 samples at every corner against 50 mV at mean minus three sigma.
 
 A weak cell's read current follows the current-mismatch relation with the K term zero:
 sigma(dI/I) = 2 sigma(Vth) / Vov. For the access device at sf (Vov about 0.9 V) that is about 12%,
-so a cell four sigma weak keeps about half its nominal current. Six sigma of SA offset is about
-24 mV, so the nominal split at SAE must be at least about 50 mV at the slowest corner, and we
-aim at 100 mV or more.
+so a cell four sigma weak keeps about half its nominal current. The nominal split at SAE must
+therefore be at least twice six sigma of offset plus its mean, for each polarity at every
+corner: 76 mV for the amplifier as built (6 mV sigma, the mean at its 2 mV bound). The first
+amplifier, at about 4 mV, needed 50 mV.
 
 ## Active power budget
 
-The limit is 0.6 mW at tt (333 uA at 1.8 V). The budget below adds up to 0.54 mW (300 uA), so
-that the extracted slice's wiring, which replaces the wire estimates, has about 33 uA of room. The
-measured columns are from the power bench at tt on the schematic, split over the bench's window by
-a scratch copy of its deck with a 0 V source in each block's supply (design notes, attempts at
-missed limits). The power bench now runs the routed sequencer as kit cells, whose clock pin,
-clock gate and flops took 13 uA more (0.711 to 0.735 mW, `signoff sim signoff/sram32.toml power
---corner tt -j 1 --out build/signoff/power_cells`, and the same in the clean-clone CI run of the
-README), against the 20 uA budgeted.
+The limit is 0.6 mW at tt (333 uA at 1.8 V). We aim at 0.55 mW on the extracted slice, so about
+0.52 mW (289 uA) on the schematic, leaving room for the drawn slice's wiring. The measured
+columns are from the power bench at tt, split over the bench's window by a scratch copy of its
+deck with a 0 V source in each block's supply, and inside the timing block and the amplifier in
+each driver's or stage's supply (design notes, attempts at missed limits, and the amplifier sized
+from its offset budget). Since the power bench runs the routed sequencer as kit cells, its clock
+pin, clock gate and flops take about 13 uA (0.711 to 0.735 mW on the first drawn slice,
+`signoff sim signoff/sram32.toml power --corner tt -j 1 --out build/signoff/power_cells`).
 
-| block | first core, fair pattern | schematic slice | drawn slice | budget |
-|---|---|---|---|---|
-| timing: clock, latches, PCHB, WLEN, WEN, sense chain, SAE, RDWB, LE, LCLK, column select | 151 uA | 140 uA | 157 uA | 95 uA |
-| column slices: 8 sense amplifiers | 172 uA | 86 uA | 170 uA, the three together | 86 uA |
-| column slices: 8 write drivers | 19 uA | 15 uA | | 14 uA |
-| column slices: precharge and mux of the 8 selected columns | 45 uA | 30 uA | | 25 uA |
-| unselected columns: precharge | 45 uA | 29 uA | 25 uA | 22 uA |
-| rowdec | 26 uA | 26 uA | 28 uA | 20 uA |
-| power block and Q path (Q gates driving the pins) | 15 uA | 15 uA | 13 uA | 15 uA |
-| sequencer clock as kit cells | | | 13 uA, not in the total | 20 uA |
-| total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 393 uA (0.708 mW) | 297 uA (0.535 mW) |
+| block | first core, fair pattern | schematic slice | first drawn slice | amplifier from its offset budget, schematic | budget |
+|---|---|---|---|---|---|
+| timing: clock, latches, PCHB, WLEN, WEN, sense chain, SAE, RDWB, LE, LCLK, column select | 151 uA | 140 uA | 157 uA | 111 uA | 112 uA |
+| column slices: 8 sense amplifiers | 172 uA | 86 uA | 170 uA, the three together | 50 uA | 55 uA |
+| column slices: 8 write drivers | 19 uA | 15 uA | | 12 uA | 13 uA |
+| column slices: precharge and mux of the 8 selected columns | 45 uA | 30 uA | | 16 uA | 16 uA |
+| unselected columns: precharge | 45 uA | 29 uA | 25 uA | 22 uA | 22 uA |
+| rowdec | 26 uA | 26 uA | 28 uA | 26 uA | 27 uA |
+| power block, Q path, sequencer's cells and array | 15 uA | 15 uA | 13 uA, and 13 uA of sequencer not in the total | 27 uA | 27 uA |
+| drawn slice's own wiring | | | | | 25 uA |
+| total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 393 uA (0.708 mW) | 264 uA (0.475 mW) | 297 uA (0.535 mW) |
 
-The drawn-slice column is the power bench at tt with the slice's extracted netlist, the race fix
-of the timing block and the global wire estimates taken from the drawn pitch (`signoff sim
-signoff/sram32.toml power --corner tt -j 1 --out build/signoff/power_tt3`), split the same way;
-the slice's three parts share one extracted supply net and are not split. The timing block's
-drivers in that run: PCHB 41 uA, LCLK 24, SAE 23, LE 14, the clock buffers 12, WEN 11, the
-column selects 10, RDWB 7 and WLEN 3 (before the estimates fell, `power_tt2`), the rest its
-latches, gates and sense chain.
+The first drawn slice's column is the power bench at tt with that slice's extracted netlist
+(`signoff sim signoff/sram32.toml power --corner tt -j 1 --out build/signoff/power_tt3`); its
+three parts share one extracted supply net and are not split. The column for the amplifier sized
+from its offset budget is `signoff sim signoff/sram32.toml power --corner tt --schematic -j 1
+--out build/signoff/power_a3` (0.4753 mW, 88 of 88 bits), split the same way (264.1 uA against
+the bench's 264.1 uA mean).
 
-The sense amplifiers' share is fixed by their settled sizes: each read recharges one latch node of
-about 50 fF (the L = 0.5 pairs that the offset budget sets) and turns over the output latch and QI.
-The drawn slice adds its own wiring: 12.9 and 12.6 fF on ST and SC, 10.4 and 6.0 fF on S and R,
-9.6 fF on RB, 6.2 fF on LEB, 7.3 fF on each data line and 9.0 fF on each bitline, mostly the met3
-spines that carry these nets between the periphery's five tiers. That wiring is why the slices
-draw 39 uA more than on the schematic, and why the budget is not met (active power is pending).
+| timing block driver or stage | first drawn slice (`power_tt2`) | amplifier from its offset budget, schematic |
+|---|---|---|
+| PCHB | 41 uA | 23.8 uA |
+| LCLK | 24 uA | 19.0 uA |
+| clock buffers | 12 uA | 11.4 uA |
+| sense chain and WLEN's replica pairs | | 10.8 uA |
+| SAE | 23 uA | 9.8 uA |
+| WEN | 11 uA | 7.8 uA |
+| column selects | 10 uA | 6.9 uA |
+| WLEN, its gate and the cut | 3 uA | 5.6 uA |
+| LE | 14 uA | 5.5 uA |
+| input latches, select and ISO gates | | 5.5 uA |
+| RDWB | 7 uA | 5.2 uA |
+
+The amplifiers' 50 uA is set by their sizes: each read recharges one latch node of about 23 fF
+through the reset stack (16.5 uA), and the output side turns over the output latch and LEB
+(11.3 uA), QI (7.6 uA) and the S, R and RB inverters (6.5 uA), with 7.6 uA in the latch itself.
+The first drawn slice carried 12.9 and 12.6 fF of met3 spines on ST and SC, 10.4 and 6.0 fF on
+S and R, 9.6 fF on RB and 6.2 fF on LEB between the periphery's five tiers, which is why its
+slices drew 39 uA more than the schematic. DRAWNNOTE
 
 ## Read swing
 
@@ -147,3 +179,19 @@ out of that room: by the reckoning above, a cell four sigma weak at fs keeps abo
 than six sigma of offset (about 23 mV) with a systematic part of that size added. The split at
 fs is the first thing to recover when the sense timing is next touched, by a longer read
 wordline pulse at the slow-PMOS corners or a drawn amplifier with less wiring on ST and SC.
+
+With the amplifier sized from its offset budget, the patterns bench on the schematic slice gives
+the least split by polarity below (scratch copies of its deck with the probes renamed, design
+notes; DL - DLB is printed at the read of the least split). The schematic says little about the
+drawn slice, whose wiring on ST and SC sets how far they follow the data lines: an early
+extraction of the three-tier slice, with the pairs at 0.45 times the first area, kept 117.1 mV on
+reads of 1 and 117.9 mV on reads of 0 at fs (DL - DLB 145.1 mV, `signoff sim
+signoff/sram32.toml patterns --corner fs -j 1 --out build/signoff/pat_fs_drawn`), 41 mV above
+the 76 mV floor, so the read wordline pulse is unchanged.
+
+| corner | sizes | reads of 1 | reads of 0 | DL - DLB | run |
+|---|---|---|---|---|---|
+| fs, 1.62 V, 85 C | as built | 221.5 mV | 222.1 mV | 254.6 mV | `pat_fs_c` |
+| sf, 1.62 V, -40 C | as built, SAE and LE drivers at 6/2 and 2.5/1 um | 288.1 mV | 285.2 mV | 708.7 mV | `pat_sf_b` |
+| ff, 1.98 V, 85 C | as built, SAE and LE drivers at 6/2 and 2.5/1 um | 343.7 mV | 343.1 mV | 535.2 mV | `pat_ff_b` |
+| ss, 1.62 V, -40 C | pairs at 0.45 times the first area | 286.1 mV | 286.9 mV | 468.4 mV | `pat_ss` |
