@@ -748,3 +748,10 @@ build/signoff/access_aN`.
 | 1 | pairs 0.45x; tail, reset stacks, output side 0.5x (`power_a1`) | 0.4757 mW (264.2 uA) | 2.250 and 2.091 ns |
 | 2 | pairs 0.5x; PCHB, SAE and LE drivers for the smaller loads (`power_a2`) | 0.4714 mW (261.9 uA) | 2.351 and 2.169 ns |
 | 3 | as 2, SAE and LE drivers at their first widths (`power_a3`) | 0.4753 mW (264.1 uA) | 2.246 and 2.090 ns |
+
+- **An early extraction of the three-tier slice draws 80 uA more than the schematic.** A scratch
+  copy of the `power_a1` deck with that extracted slice (0.45 sizes) in place of the schematic
+  gave 0.620 mW against 0.476 mW, with 88 of 88 bits read. Split the same way, the slices
+  themselves took 52 uA more and the timing block's drivers 24 uA more, SAE, PCHB and LCLK most
+  (sizing notes, active power budget). The amplifier's sizes cannot recover that much; the
+  drawn wiring on SAE, the write driver's data nodes, ST and SC, S and R must fall instead.

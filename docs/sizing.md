@@ -76,8 +76,8 @@ the first area ff read 6.41 mV, and with the mean at its 2 mV bound the split wo
 81 mV, so the pairs were widened to half the first area, which brings ff to 6.0 mV.
 
 The 40-sample means are within 1.2 mV of zero at every corner (-1.2 mV at ff), and the
-mismatch-free runs give -0.4 mV at tt, +0.4 at ss, -0.4 at ff and -0.4 at fs for the pairs as
-built (schematic). On the drawn slice the mean is the layout's coupling, which its own rows hold
+mismatch-free runs give -0.4 mV at tt, ff and fs for the pairs as built, and +0.4 mV at ss at
+0.45 times the first area (schematic). On the drawn slice the mean is the layout's coupling, which its own rows hold
 within 2 mV.
 
 The tail is 3 um, half its first width with the pair: at ss the decision stays well inside the
@@ -151,7 +151,18 @@ through the reset stack (16.5 uA), and the output side turns over the output lat
 (11.3 uA), QI (7.6 uA) and the S, R and RB inverters (6.5 uA), with 7.6 uA in the latch itself.
 The first drawn slice carried 12.9 and 12.6 fF of met3 spines on ST and SC, 10.4 and 6.0 fF on
 S and R, 9.6 fF on RB and 6.2 fF on LEB between the periphery's five tiers, which is why its
-slices drew 39 uA more than the schematic. DRAWNNOTE
+slices drew 39 uA more than the schematic.
+
+An early extraction of the three-tier slice, drawn with the pairs at 0.45 times the first area,
+draws far more than that. A scratch copy of the `power_a1` deck with that extracted slice in
+place of the schematic one gave 0.620 mW (344.5 uA, 88 of 88 bits), 80 uA above the schematic's
+264.2 uA: 52 uA in the eight slices themselves, 24 uA in the timing block's drivers of the nets
+that cross them (SAE 6.8 uA, PCHB 5.7, LCLK 5.3, LE 1.9, the column selects 1.9, RDWB 1.6), and
+4 uA on the wordlines and the unselected columns. Its heaviest moving nets a slice are SAE
+(9.5 fF), the write driver's latched data DT and DF (9.4 and 7.5 fF), ST and SC (8.9 fF each),
+BL and BLB (8.9 fF each), S and R (7.8 and 6.6 fF) and LB (6.3 fF). That extraction would leave
+active power above 0.6 mW; the 25 uA budgeted for the drawn wiring needs about two thirds of it
+gone.
 
 ## Read swing
 
