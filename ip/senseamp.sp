@@ -26,9 +26,10 @@ xrc0 SC PCHB rc VDDP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * tail, half its old width with the pair: the decision stays well inside the
 * access time at ss, and SAE carries 5 um of gate a column
 xtl TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* set/reset sense, equal loads on ST and SC. Skewed to trip near 1 V: a
-* common-mode dip of the latch (both nodes near Vtn at ss) then drives S and R
-* both fully high, which the output latch holds, instead of leaving them mid-rail
+* set/reset sense, equal loads on ST and SC. Skewed to trip above mid-rail
+* (0.91 V at tt, 0.78 V at ss, 1.62 V, -40 C): a common-mode dip of the latch
+* (both nodes near Vtn at ss) then drives S and R both fully high, which the
+* output latch holds, instead of leaving them mid-rail
 xsn S SC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp S SC VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrn R ST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
