@@ -755,3 +755,13 @@ build/signoff/access_aN`.
   themselves took 52 uA more and the timing block's drivers 24 uA more, SAE, PCHB and LCLK most
   (sizing notes, active power budget). The amplifier's sizes cannot recover that much; the
   drawn wiring on SAE, the write driver's data nodes, ST and SC, S and R must fall instead.
+- **Race rows and rails with the smaller PCHB driver.** PCHB's rise before the wordline fell by
+  about 11 ps at fs (193.1 to 181.4 ps, first cut against as built). On the schematic with the
+  sizes as built the patterns bench keeps PCHB before WL and WL before PCHB at 181.4 and
+  223.2 ps at fs (`pat_fs_c`), 102.4 and 131.9 ps at ff 85 C (`pat_ff_b`, with SAE and LE at
+  6/2 and 2.5/1 um, which do not drive either edge), 100.5 and 127.6 ps at ff -40 C, and 180.7
+  and 305.0 ps at sf (`pat_sf_b`); VSSA rose at most 15.4 mV and VDDP drooped at most 13.0 mV,
+  and every run read 512 of 512 bits and 32 of 32 held. The ff -40 C run is a scratch copy of
+  the ff deck at -40 C; the checker refused it, with WL0 at 0.275 V at t = 0 from the operating
+  point before reset, so its figures were taken with the same checker functions from 40 ns on,
+  where every wordline is low.

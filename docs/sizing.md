@@ -63,13 +63,12 @@ that ratio.
 |---|---|---|---|---|
 | NMOS 8/0.5 (two 4/0.5), PMOS 4/0.5 | 2.80 mV | 5.86 mV | 3.68 mV (fitted) | 3.68 / 3.36 / 3.67 / - mV |
 | NMOS 3.6/0.5 (two 1.8/0.5), PMOS 1.8/0.5 | 4.63 mV | 8.73 mV | 5.84 mV | 6.12 / 5.39 / 6.41 / 6.18 mV |
-| NMOS 4/0.5 (two 2/0.5), PMOS 2/0.5, as built | 4.31 mV | 8.28 mV | 5.47 mV | 5.75 / - / 6.01 / 5.64 mV |
+| NMOS 4/0.5 (two 2/0.5), PMOS 2/0.5, as built | 4.31 mV | 8.28 mV | 5.47 mV | 5.75 / SSC / 6.01 / 5.71 mV |
 
 The measured figures are the offset bench's 40-sample sigma on the schematic slice, fired by the
 macro's timing block with the load of eight amplifiers (`signoff sim signoff/sram32.toml offset
 --corner C --schematic --samples 40`, runs `offset_C` for the middle row and `offset_C_c` for the
-last, `offset_fs_b` at fs with the SAE and LE drivers a little smaller; the first row is the
-whole signoff run recorded in the README). They read 4 to 10% above
+last; the first row is the whole signoff run recorded in the README). They read 4 to 10% above
 the prediction at tt, ff and fs, within the 11% that a 40-sample sigma can stray; fitting r to
 them gives about 0.46, as the first amplifier's drawn slice did (3.90 mV at tt). At 0.45 times
 the first area ff read 6.41 mV, and with the mean at its 2 mV bound the split would have needed
@@ -205,4 +204,5 @@ the 76 mV floor, so the read wordline pulse is unchanged.
 | fs, 1.62 V, 85 C | as built | 221.5 mV | 222.1 mV | 254.6 mV | `pat_fs_c` |
 | sf, 1.62 V, -40 C | as built, SAE and LE drivers at 6/2 and 2.5/1 um | 288.1 mV | 285.2 mV | 708.7 mV | `pat_sf_b` |
 | ff, 1.98 V, 85 C | as built, SAE and LE drivers at 6/2 and 2.5/1 um | 343.7 mV | 343.1 mV | 535.2 mV | `pat_ff_b` |
+| ff, 1.98 V, -40 C | as built | 434.8 mV | 434.8 mV | 823.4 mV | `pat_ffcold_c`, from 40 ns on |
 | ss, 1.62 V, -40 C | pairs at 0.45 times the first area | 286.1 mV | 286.9 mV | 468.4 mV | `pat_ss` |
