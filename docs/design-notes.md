@@ -721,7 +721,8 @@ are in the sizing notes (sense amplifier; active power budget).
 - **The patterns bench stops on the schematic slice** after its whole run, at "no such vector
   xcore.xslice0.xsa_st": its probes name the drawn slice's flat nets. The schematic splits
   here come from scratch copies of the deck that signoff assembled, with the probes renamed to
-  xsa.st and the checker's columns named back, run with the same ngspice settings.
+  xsa.st and the checker's columns named back, run with the same ngspice settings (run folders
+  `build/scratch/pat_C`, `pat_C_b` and `pat_C_c` below).
 - **The split on the schematic says little about the drawn slice.** At fs the schematic keeps
   231 mV on each polarity (first cut), where the first drawn slice kept 57 mV, since the drawn
   spines on ST and SC set how far they follow the data lines. An early extraction of the
@@ -765,3 +766,7 @@ build/signoff/access_aN`.
   the ff deck at -40 C; the checker refused it, with WL0 at 0.275 V at t = 0 from the operating
   point before reset, so its figures were taken with the same checker functions from 40 ns on,
   where every wordline is low.
+- **The sizes as built.** Offset 5.75 mV at tt, 5.07 mV at ss, 6.01 mV at ff and 5.71 mV at
+  fs, 40-sample means within 1.2 mV of zero (`offset_C_c`); the latch bench read 4 of 4 bits at
+  all five corners (`signoff sim signoff/sram32.toml latch --corner tt,ss,ff,sf,fs --schematic
+  -j 1 --out build/signoff/latch_a3`).

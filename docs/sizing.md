@@ -63,7 +63,7 @@ that ratio.
 |---|---|---|---|---|
 | NMOS 8/0.5 (two 4/0.5), PMOS 4/0.5 | 2.80 mV | 5.86 mV | 3.68 mV (fitted) | 3.68 / 3.36 / 3.67 / - mV |
 | NMOS 3.6/0.5 (two 1.8/0.5), PMOS 1.8/0.5 | 4.63 mV | 8.73 mV | 5.84 mV | 6.12 / 5.39 / 6.41 / 6.18 mV |
-| NMOS 4/0.5 (two 2/0.5), PMOS 2/0.5, as built | 4.31 mV | 8.28 mV | 5.47 mV | 5.75 / SSC / 6.01 / 5.71 mV |
+| NMOS 4/0.5 (two 2/0.5), PMOS 2/0.5, as built | 4.31 mV | 8.28 mV | 5.47 mV | 5.75 / 5.07 / 6.01 / 5.71 mV |
 
 The measured figures are the offset bench's 40-sample sigma on the schematic slice, fired by the
 macro's timing block with the load of eight amplifiers (`signoff sim signoff/sram32.toml offset
@@ -75,9 +75,9 @@ the first area ff read 6.41 mV, and with the mean at its 2 mV bound the split wo
 81 mV, so the pairs were widened to half the first area, which brings ff to 6.0 mV.
 
 The 40-sample means are within 1.2 mV of zero at every corner (-1.2 mV at ff), and the
-mismatch-free runs give -0.4 mV at tt, ff and fs for the pairs as built, and +0.4 mV at ss at
-0.45 times the first area (schematic). On the drawn slice the mean is the layout's coupling, which its own rows hold
-within 2 mV.
+mismatch-free runs give -0.4 mV at tt, ff and fs and +0.4 mV at ss for the pairs as built
+(schematic). On the drawn slice the mean is the layout's coupling,
+which its own row holds within 2 mV.
 
 The tail is 3 um, half its first width with the pair: at ss the decision stays well inside the
 access time, and SAE carries 5 um of gate a column (tail and the inner reset devices) instead of
