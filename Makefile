@@ -92,7 +92,8 @@ GDS := $(BUILD)/gds
 
 layout: $(GDS)/colslice.gds
 
-$(GDS)/colslice.gds: $(ROOT)/layout/colslice.py
+# the drawing takes its devices' sizes from the block netlists
+$(GDS)/colslice.gds: $(ROOT)/layout/colslice.py $(addprefix $(ROOT)/ip/,bitcell.sp column.sp wdriver.sp senseamp.sp)
 	mkdir -p $(GDS)
 	$(KLAYOUT_PYTHON) $(ROOT)/layout/colslice.py $@
 
