@@ -17,11 +17,12 @@ xc12 BL BLB WL12 VDD VSSA VSS bitcell
 xc13 BL BLB WL13 VDD VSSA VSS bitcell
 xc14 BL BLB WL14 VDD VSSA VSS bitcell
 xc15 BL BLB WL15 VDD VSSA VSS bitcell
-* precharge; a written BL back to 90% in 0.8 ns at ss, also from 0 V on wake
-xpc0 BL PCHB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpc1 BLB PCHB VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge, small because PCHB switches every cycle: a written bitline has the
+* whole low phase to return, and the settle to rise from 0 V on wake
+xpc0 BL PCHB VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xpc1 BLB PCHB VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * equalizer
-xeq BL PCHB BLB VDDP sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xeq BL PCHB BLB VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mux half BL -> DL; NMOS carries the write 0, PMOS the read near VDDP
 xmn0 BL SEL DL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp0 BL SELB DL VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
