@@ -716,7 +716,7 @@ are in the sizing notes (sense amplifier; active power budget).
   -j 3 --out build/signoff/offset_C`), against 5.84 mV predicted; mismatch-free means between
   -1.2 and +0.4 mV. Active power 0.4757 mW (`power_a1`), access at ss 2.250 ns at -40 C and
   2.091 ns at 85 C (`access_a1`). At ff, 6.41 mV with a 2 mV mean would need 81 mV of split
-  against the 76 mV that the split rows hold, so the pairs were widened to half the first area
+  against the 76 mV that the split rows held at the time (82 mV now, for 6.5 mV), so the pairs were widened to half the first area
   (halves 2/0.5, PMOS 2/0.5): 5.68 mV at tt and 6.01 mV at ff (`offset_tt_b`, `offset_ff_b`).
 - **The patterns bench stops on the schematic slice** after its whole run, at "no such vector
   xcore.xslice0.xsa_st": its probes name the drawn slice's flat nets. The schematic splits
@@ -928,3 +928,51 @@ means agree with the +0.39 mV found with mismatch off.
   1 to row 0, write 0 to row 1, read row 0, then row 1) also read correctly, so the fault
   needs a row that reads ST - SC at SAE, such as split_mv of the patterns bench (at least
   50 mV). This is open.
+
+## Active power on the redrawn slice
+
+With the amplifier from its offset budget and the three-tier slice merged, the power bench at
+tt on the extracted slice read 0.6174 mW (`signoff sim signoff/sram32.toml power --corner tt -j 1
+--out build/signoff/power_int3`), against 0.4753 mW for the same circuit on the schematic. A
+scratch copy of an earlier run of that deck with every capacitor of the extracted slice removed
+gave 0.4783 mW, so the slice's drawn wiring costs about 75 uA: it is spread over some 170 fF of
+moving nets a slice (ST, SC, SAE, DT, DF, BL, BLB, S, R, DL, DLB, LB and the wordlines), none
+of them more than 10 fF. A copy with a 0 V source in each block's supply split 314 uA of that
+run's 340 uA as timing 133 uA, the eight slices 128 uA, the unselected columns 24 uA and the row
+decoder 28 uA; inside timing the drivers' pull-ups drew PCHB 23.4, LCLK 18.3, SAE 14.3, WEN 7.1,
+the clock buffers 7.7, LE 6.1, RDWB 5.4, the four column selects 8.9 and WLEN 3.4 uA. Each of
+those is nearly all charge into its load, so a narrower driver saves only its own drain.
+
+Three more attempts, each a scratch copy measured by the power bench at tt on the extracted
+slice, every read correct (88 of 88 bits):
+
+| attempt | change | active power |
+|---|---|---|
+| 5 | LCLK pull-up 16 to 12 um, WEN 6 to 4 um, column selects 3/1.5 to 2/1 um | 0.6088 mW (on the first merge, from 0.6122) |
+| 6 | as 5, precharge 1.0 to 0.6 um and equalizer 0.5 to 0.42 um in every column | 0.6072 mW |
+| 7 | as 6, the sense chain's delay pairs at minimum width, SAE's driver 6/2 um | 0.5940 mW, met |
+
+Attempt 7 is the design as built. Its cost is access: SAE now comes later at ss, and the access
+bench at ss reads 3.167 ns at -40 C and 2.839 ns at 85 C on the extracted slice (`signoff sim
+signoff/sram32.toml access --corner ss --at temp=-40,85 -j 2`, scratch copy), inside the 4.0 ns
+row and above the 2.5 ns stretch row. The later SAE gives more split: the patterns bench at fs
+keeps 106.6 mV on reads of 1 and 106.8 mV on reads of 0 against the 82 mV floor, with PCHB before
+any wordline by 175 ps and every wordline shut 199 ps before PCHB falls (`--corner fs`, scratch
+copy). The 0.55 mW aimed at is not reached; the next levers are the slice's wiring (SAE, DT and
+DF run the length of the periphery) and the sequencer's clock, which still toggles in RUN.
+
+- **The slice's GDS did not follow a change of sizes.** The layout script reads the sizes from
+  the block netlists, but the Makefile rebuilt the GDS only when the script changed, so a
+  resized amplifier was extracted from the old drawing. The GDS target now depends on the four
+  netlists it reads.
+- **The isolation fault passed the redrawn slice.** With RDWB following PCHB the isolation is
+  shut through the read, yet both reads came out right at every corner: ST stood about 2 mV
+  above SC at SAE, coupled from the data lines, and with the drawn offset gone that was enough.
+  The slice bench now prints each read's split at SAE's rise, with rows at the split rows'
+  82 mV floor; under the fault they read 1.4 and 1.2 mV at fs (scratch run), and the fault is
+  aimed at slice_split_one_mv.
+- **The bench fixtures still carried the first amplifier's loads.** The io fixture (slice,
+  latch and model benches) stood for the other seven slices with lumped gates sized for the
+  first amplifier, and both fixtures typed in the first slice's wiring on the crossing nets.
+  Both now follow the amplifier as built and the redrawn slice's extraction (PCHB 4.1, SAE 9.8,
+  LE 2.7, RDWB 2.0, LCLK 2.7, WEN 1.4, SEL 2.4, SELB 2.8, QCLR 0.3 and 1.5 fF a wordline).
