@@ -80,7 +80,7 @@ signoff: all
 	        "CPU $$(( cpu / tick / 60 )) min"; \
 	done
 	@echo "== signoff/pending"
-	@cat $(ROOT)/signoff/pending
+	@if [ -s $(ROOT)/signoff/pending ]; then cat $(ROOT)/signoff/pending; else echo "(no rows)"; fi
 
 # ---------------------------------------------------------------- layout
 
