@@ -226,6 +226,15 @@ def set_split(w, bit, t0, st, sc, dl, dlb):
     w[f"v(xcore.dlb{bit})"][keep] = dlb
 
 
+def settled_reads():
+    """Both reads with every bit reading a 0 by 150 mV, to be overwritten bit by bit."""
+    w = margin_waves()
+    for t0 in (10.0, 30.0):
+        for bit in range(8):
+            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    return w
+
+
 READS = [{"t_clk": 10.0, "addr": 3, "expect": 0x01, "group": "cb"},
          {"t_clk": 30.0, "addr": 4, "expect": 0x00, "group": "cb"}]
 
@@ -245,10 +254,7 @@ def test_split_known_answer_and_sign_rule():
 
 
 def test_split_is_negative_for_a_wrong_side():
-    w = margin_waves()
-    for t0 in (10.0, 30.0):
-        for bit in range(8):
-            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    w = settled_reads()
     set_split(w, 0, 10.0, 1.60, 1.70, 1.45, 1.65)      # a 1 read with SC above ST
     splits = sc.split_at_sense(w, READS, VDD, 10.0)
     assert splits["one"] == pytest.approx((-100.0, -200.0), abs=0.01)
@@ -258,10 +264,7 @@ def test_split_is_negative_for_a_wrong_side():
 def test_split_picks_the_least_read_of_each_bit_in_either_order():
     reads = [{"t_clk": 10.0, "addr": 3, "expect": 0x01, "group": "cb"},
              {"t_clk": 30.0, "addr": 4, "expect": 0x02, "group": "cb"}]
-    w = margin_waves()
-    for t0 in (10.0, 30.0):
-        for bit in range(8):
-            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    w = settled_reads()
     set_split(w, 0, 10.0, 1.68, 1.60, 1.65, 1.45)      # a 1 with 80 mV in the first read
     set_split(w, 1, 30.0, 1.64, 1.60, 1.65, 1.45)      # a 1 with 40 mV in the second
     set_split(w, 5, 10.0, 1.50, 1.56, 1.50, 1.60)      # a 0 with 60 mV in the first
@@ -279,19 +282,13 @@ def test_split_picks_the_least_read_of_each_bit_in_either_order():
 def test_split_fails_without_a_read_of_each_bit():
     reads = [{"t_clk": 10.0, "addr": 3, "expect": 0x00, "group": "cb"},
              {"t_clk": 30.0, "addr": 4, "expect": 0x00, "group": "cb"}]
-    w = margin_waves()
-    for t0 in (10.0, 30.0):
-        for bit in range(8):
-            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    w = settled_reads()
     with pytest.raises(sc.CheckError, match="no read of a one"):
         sc.split_at_sense(w, reads, VDD, 10.0)
 
 
 def test_split_times_the_rise_of_sae_not_its_fall():
-    w = margin_waves()
-    for t0 in (10.0, 30.0):
-        for bit in range(8):
-            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    w = settled_reads()
     set_split(w, 0, 10.0, 1.65, 1.5, 1.6, 1.4)
     # bit 3 reads a 0: 20 mV at SAE's 50% rise (11.1 ns), 300 mV once the latch resolves
     w["v(xcore.xslice3.xsa_sc)"] = np.select([M < 10.9, M < 11.3], [1.65, 1.52], 1.80)
@@ -365,10 +362,7 @@ def test_rails_pick_the_worst_read_in_either_order():
 
 def test_margins_fail_on_a_missing_vector():
     expect = {"period_ns": 10.0, "reads": READS}
-    w = margin_waves()
-    for t0 in (10.0, 30.0):
-        for bit in range(8):
-            set_split(w, bit, t0, 1.5, 1.65, 1.4, 1.6)
+    w = settled_reads()
     w["v(xcore.wl1)"] = pulse(10.5, 14.5)
     assert set(sc.margins(expect, w, VDD)) == {"split_mv", "dl_split_mv", "split_one_mv",
                                                "split_zero_mv", "pchb_to_wl_ps",
