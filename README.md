@@ -104,16 +104,21 @@ that fault's five reruns of the whole model bench.
 
 ![column slice](docs/colslice.png)
 
-`layout/colslice.py` draws one io's slice on klayout.db from a single device table: 16 cells on
-one bitline pair (one cell drawn and mirrored), the precharge and equalizer, its half of the
-column mux, the write driver and the sense amplifier, whose NMOS and PMOS pairs are
-common-centroid with dummies at the ends, and the output latch. It is 11.8 by 79.4 um
-(936.8 um2), two cell pitches wide, with the periphery in five tiers under the column and met3
-spines carrying the nets between tiers. `signoff run signoff/colslice.toml` checks it clean in
-Magic's and the kit's KLayout DRC, matched by netgen, and extracts its wiring capacitance; every
-colslice in the macro's benches is that extracted netlist, while the unselected column beside
-it stays a schematic load. The slice's own row writes and reads it through the timing block and
-the row decoder at every corner.
+`layout/colslice.py` draws one io's slice on klayout.db, reading every device's size from the
+block netlists in ip/: 16 cells on one bitline pair (one cell drawn and mirrored), then three
+tiers under the column. The first holds the precharge, equalizer, mux half and write
+pull-downs, the second the whole sense amplifier, and the third the output latch and the write
+data latch. The amplifier's tier is drawn as a mirror image about the slice's centre line, with
+ST's side on the left: the pairs are interdigitated so that the mirror takes each ST finger onto
+an SC finger, ST and SC cross twice on four tracks between the NMOS and PMOS rows so that each
+runs as long beside one row as beside the other, and neither has any met3. Every track and
+strip is written out in the script. The slice is 11.8 by 73.5 um (867 um2), two cell pitches wide.
+`signoff run signoff/colslice.toml` checks it clean in Magic's and the kit's KLayout DRC,
+matched by netgen, extracts its wiring capacitance, and holds the extracted wiring's balance
+(`tools/coupling.py`: each net's coupling onto ST, DL and BL against its mirror's onto SC, DLB
+and BLB). Every colslice in the macro's benches is that extracted netlist, while the unselected
+column beside it stays a schematic load. The slice's own rows write and read it through the
+timing block and the row decoder at every corner, with the split that each read leaves at SAE.
 
 ## Pins
 
@@ -167,12 +172,12 @@ and `make datasheet RUN="..."` rewrites the datasheet's results table from the l
 | folder | contents |
 |---|---|
 | ip/ | the analog blocks, one SPICE subcircuit a file; `gen_core.py` types out the top level |
-| layout/ | `colslice.py`, the column slice drawn on klayout.db from one device table; `plot.py`, its picture |
+| layout/ | `colslice.py`, the column slice drawn on klayout.db with the sizes of the block netlists; `plot.py`, its picture |
 | rtl/ | the sequencer in SystemVerilog, its co-simulation wrapper, and the timed real-number model of the macro |
 | model/ | the model's characterisation: short decks of the blocks, the whole-macro read, the driver, and the March C- testbench |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, the script, timing at each corner and the netlist of kit cells |
 | tb/ | ngspice benches and the harness that drives the macro's pins; the sequencer's reset test and bench in SystemVerilog |
-| tools/ | bench stimulus, the checker that turns waveforms into figures, the datasheet's table and plots |
-| tests/ | unit tests of the stimulus, the checker, the model's figures, the flow's figures and the datasheet; tests/cases/ holds their inputs, tests/faults/ the planted faults, each a patch |
+| tools/ | bench stimulus, the checker that turns waveforms into figures, the slice's coupling balance, the datasheet's table and plots |
+| tests/ | unit tests of the stimulus, the checker, the coupling balance, the model's figures, the flow's figures and the datasheet; tests/cases/ holds their inputs, tests/faults/ the planted faults, each a patch |
 | signoff/ | the configurations (sram32.toml, the macro; colslice.toml, the drawn slice), the locked limits and corners, the pending list |
 | docs/ | the datasheet and its plots, sizing, design notes, corner crossings and the design review |
