@@ -113,19 +113,24 @@ from its offset budget). Since the power bench runs the routed sequencer as kit 
 pin, clock gate and flops take about 13 uA (0.711 to 0.735 mW on the first drawn slice,
 `signoff sim signoff/sram32.toml power --corner tt -j 1 --out build/signoff/power_cells`).
 
-| block | first core, fair pattern | schematic slice | first drawn slice | amplifier from its offset budget, schematic | budget |
-|---|---|---|---|---|---|
-| timing: clock, latches, PCHB, WLEN, WEN, sense chain, SAE, RDWB, LE, LCLK, column select | 151 uA | 140 uA | 157 uA | 111 uA | 112 uA |
-| column slices: 8 sense amplifiers | 172 uA | 86 uA | 170 uA, the three together | 50 uA | 55 uA |
-| column slices: 8 write drivers | 19 uA | 15 uA | | 12 uA | 13 uA |
-| column slices: precharge and mux of the 8 selected columns | 45 uA | 30 uA | | 16 uA | 16 uA |
-| unselected columns: precharge | 45 uA | 29 uA | 25 uA | 22 uA | 22 uA |
-| rowdec | 26 uA | 26 uA | 28 uA | 26 uA | 27 uA |
-| power block, Q path, sequencer's cells and array | 15 uA | 15 uA | 13 uA, and 13 uA of sequencer not in the total | 27 uA | 27 uA |
-| drawn slice's own wiring | | | | | 25 uA |
-| total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 393 uA (0.708 mW) | 264 uA (0.475 mW) | 297 uA (0.535 mW) |
+| block | first core, fair pattern | schematic slice | first drawn slice | amplifier from its offset budget, schematic | redrawn slice, first merge | budget |
+|---|---|---|---|---|---|---|
+| timing: clock, latches, PCHB, WLEN, WEN, sense chain, SAE, RDWB, LE, LCLK, column select | 151 uA | 140 uA | 157 uA | 111 uA | 133 uA | 112 uA |
+| column slices: 8 sense amplifiers | 172 uA | 86 uA | 170 uA, the three together | 50 uA | 128 uA, the three together | 55 uA |
+| column slices: 8 write drivers | 19 uA | 15 uA | | 12 uA |  | 13 uA |
+| column slices: precharge and mux of the 8 selected columns | 45 uA | 30 uA | | 16 uA |  | 16 uA |
+| unselected columns: precharge | 45 uA | 29 uA | 25 uA | 22 uA | 24 uA | 22 uA |
+| rowdec | 26 uA | 26 uA | 28 uA | 26 uA | 28 uA | 27 uA |
+| power block, Q path, sequencer's cells and array | 15 uA | 15 uA | 13 uA, and 13 uA of sequencer not in the total | 27 uA | 26 uA | 27 uA |
+| drawn slice's own wiring | | | | | about 75 uA, in the rows above | 25 uA |
+| total | 472 uA (0.849 mW) | 340 uA (0.611 mW) | 393 uA (0.708 mW) | 264 uA (0.475 mW) | 340 uA (0.612 mW) | 297 uA (0.535 mW) |
 
-The first drawn slice's column is the power bench at tt with that slice's extracted netlist
+The redrawn slice's column is the first merge of the amplifier from its offset budget with the
+three-tier slice, 0.612 mW on the extracted slice, split by a scratch copy of its deck with a
+0 V source in each block's supply (design notes, active power on the redrawn slice); a copy
+with the slice's capacitors removed read 0.478 mW, which puts the drawn wiring at about 75 uA.
+Three more attempts from there (the same notes) brought the figure to 0.594 mW as built; that
+run was not split. The first drawn slice's column is the power bench at tt with that slice's extracted netlist
 (`signoff sim signoff/sram32.toml power --corner tt -j 1 --out build/signoff/power_tt3`); its
 three parts share one extracted supply net and are not split. The column for the amplifier sized
 from its offset budget is `signoff sim signoff/sram32.toml power --corner tt --schematic -j 1
