@@ -97,8 +97,9 @@ def test_mean_and_sample_sigma():
 
 
 def test_predicted_offset():
-    # sqrt(2.80^2 + (0.7 x 5.86)^2)
-    assert plots.PREDICTED_OFFSET_MV == pytest.approx(4.97, abs=0.01)
+    # sqrt(4.31^2 + (0.407 x 8.28)^2), the ratio fitted to 3.68 mV on the first pairs
+    assert plots.OVERDRIVE_RATIO == pytest.approx(0.407, abs=0.001)
+    assert plots.PREDICTED_OFFSET_MV == pytest.approx(5.47, abs=0.01)
 
 
 def test_wrdata_columns(tmp_path):

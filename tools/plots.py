@@ -16,11 +16,12 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 UNSETTLED = re.compile(r"still moves: C dV/dt = \S+ uA against ([0-9.eE+-]+) uA mean supply current")
 
 # Offset predicted by the Pelgrom relations (Mismatch-driven sizing, section Sense amplifier):
-# the NMOS pair as two 4/0.5 instances a side, 2.80 mV, and the PMOS pair 4/0.5, 5.86 mV,
-# referred to the input at an overdrive ratio of about 0.7.
-NMOS_PAIR_MV = 2.80
-PMOS_PAIR_MV = 5.86
-OVERDRIVE_RATIO = 0.7
+# the NMOS pair as two 2/0.5 instances a side, 4.31 mV, and the PMOS pair 2/0.5, 8.28 mV,
+# referred to the input at the overdrive ratio that fits the first amplifier (NMOS pair
+# 2.80 mV, PMOS pair 5.86 mV, 3.68 mV measured)
+NMOS_PAIR_MV = 4.31
+PMOS_PAIR_MV = 8.28
+OVERDRIVE_RATIO = math.sqrt(3.68 ** 2 - 2.80 ** 2) / 5.86
 PREDICTED_OFFSET_MV = math.hypot(NMOS_PAIR_MV, OVERDRIVE_RATIO * PMOS_PAIR_MV)
 
 LIMIT = dict(color="0.3", linestyle=":", linewidth=1)
@@ -234,7 +235,7 @@ def plot_pd_current(runs, path):
 
 
 def plot_offset(signoff_run, path):
-    corners = ("tt", "ss", "ff")
+    corners = ("tt", "ss", "ff", "fs")
     offsets = {corner: samples(signoff_run, "offset", "offset_mv", corner) for corner in corners}
     means = [mean_sigma(values)[0] for values in offsets.values()]
     width = 2.0
@@ -243,7 +244,7 @@ def plot_offset(signoff_run, path):
     edges = [low + width * i for i in range(int((high - low) / width) + 1)]
     steps = [low + (high - low) * i / 200 for i in range(201)]
 
-    fig, panels = plt.subplots(1, 3, figsize=(7.5, 2.8), sharey=True)
+    fig, panels = plt.subplots(1, 4, figsize=(9.5, 2.8), sharey=True)
     for axes, corner in zip(panels, corners):
         mean, sigma = mean_sigma(offsets[corner])
         axes.hist(offsets[corner], bins=edges, color="C0", alpha=0.7, label=f"{len(offsets[corner])} samples")
