@@ -49,6 +49,10 @@ class ModelError(Exception):
     pass
 
 
+class ReadFailed(ModelError):
+    """A block read whose signal never crossed: the circuit failed, not the measurement."""
+
+
 # decks
 def subckt_names(text):
     return {m.group(1).lower() for line in text.splitlines() if (m := SUBCKT.match(line))}
@@ -143,7 +147,7 @@ def load_table(path, scale):
 # figures from the waveforms
 def need(t, what, t_clk):
     if t is None:
-        raise ModelError(f"no {what} in the read at {t_clk:.2f} ns")
+        raise ReadFailed(f"no {what} in the read at {t_clk:.2f} ns")
     return t
 
 
@@ -326,7 +330,13 @@ def main(argv):
         for output, stop in outputs:
             waves[output] = load(folder / output, stop)
 
-    params = read_stages(waves["read.txt"], SLICE_READS, vdd)
+    # a block read that never reaches Q is the circuit's failure: the model's figures are left
+    # out, so their rows fail rather than the run
+    try:
+        params = read_stages(waves["read.txt"], SLICE_READS, vdd)
+    except ReadFailed as error:
+        print(f"the block read failed ({error}): no access, wake, power-down or March figure")
+        return
     params["T_CLEAR_NS"] = clear_time(waves["clear.txt"], vdd)
     params["T_RESTORE_NS"] = restore_time(waves["restore.txt"], vdd)
     currents, vssa = leakage(load_table(folder / "leakage.txt", LEAK_SWEEP), vdd)

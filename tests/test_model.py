@@ -61,17 +61,31 @@ def test_read_stages_refuse_a_q_edge_of_the_wrong_sense():
         ch.read_stages(w, [swapped[0][0]], VDD)
 
 
+def test_a_read_that_never_reaches_q_is_the_circuits_failure():
+    stuck = [((10.0, "v(wl0)", 1), FAST)]
+    w = read_waves(stuck)
+    w["v(q0)"] = np.zeros_like(T)
+    with pytest.raises(ch.ReadFailed, match="no Q in the read at 10.00 ns"):
+        ch.read_stages(w, [stuck[0][0]], VDD)
+    w = read_waves(stuck)
+    w["v(sae)"] = np.zeros_like(T)
+    with pytest.raises(ch.ReadFailed, match="no SAE"):
+        ch.read_stages(w, [stuck[0][0]], VDD)
+
+
 def test_read_stages_refuse_stages_out_of_order():
     late_wlen = [((10.0, "v(wl0)", 1), [10.0, 10.5, 10.4, 10.9, 11.3, 11.5])]
-    with pytest.raises(ch.ModelError):
+    with pytest.raises(ch.ModelError) as refused:
         ch.read_stages(read_waves(late_wlen), [late_wlen[0][0]], VDD)
+    assert not isinstance(refused.value, ch.ReadFailed)
 
 
 def test_read_stages_refuse_a_missing_vector():
     w = read_waves(READS)
     del w["v(sae)"]
-    with pytest.raises(ch.sramcheck.CheckError):
+    with pytest.raises(ch.sramcheck.CheckError) as refused:
         ch.read_stages(w, [r for r, _ in READS], VDD)
+    assert not isinstance(refused.value, ch.ReadFailed)
 
 
 def test_restore_time_known_answer():
