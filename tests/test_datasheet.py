@@ -109,3 +109,14 @@ def test_command_line_fails_on_a_missing_folder(run, capsys):
     assert status == 1
     assert "values.csv: missing" in capsys.readouterr().err
     assert "old table" in (run / "datasheet.md").read_text()
+
+
+def test_escaped_pipe_stays_in_its_cell(tmp_path):
+    path = tmp_path / "table.md"
+    header = "| " + " | ".join(datasheet.TABLE_FIELDS) + " |"
+    path.write_text(header + "\n|---|---|---|---|---|---|---|---|\n"
+                    "| Split, floor 2 x (6 sigma + \\|mean\\|) | at least 94 | 106.65 | mV | fs "
+                    "| 106.65 | 189.52 | met |\n")
+    table = datasheet.read_table(path)
+    assert list(table) == ["Split, floor 2 x (6 sigma + |mean|)"]
+    assert table["Split, floor 2 x (6 sigma + |mean|)"]["Worst"] == "106.65"

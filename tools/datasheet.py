@@ -99,7 +99,8 @@ def read_table(path):
     for number, line in enumerate(lines[2:], start=3):
         if not line.startswith("|") or not line.endswith("|"):
             raise DatasheetError(f"{path}:{number}: not a table line")
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        # a cell may hold a pipe escaped as \|
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
         if len(cells) != len(TABLE_FIELDS):
             raise DatasheetError(f"{path}:{number}: {len(cells)} cells, expected 8")
         table[cells[0]] = dict(zip(TABLE_FIELDS, cells))
