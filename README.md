@@ -31,74 +31,79 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-25 at commit 289eff1 (`.ci/run`,
-which ran `signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole); only
-documents, the pending list's wording and one entry of the datasheet generator's table of
-sources changed after it. In every run of the macro's benches
-each colslice is the drawn slice's extracted netlist (wiring capacitance from Magic, 690
-coupling capacitors a slice), while the timing block, the row decoder, the power block, the
-unselected columns and the kit cells at the pins stay schematics with junction areas and
-estimated wire loads; signoff labels such runs "on the schematic" because those blocks have no
-layout. The sequencer is co-simulated from its RTL, except in the sleep and power benches, which
-run its routed netlist of kit cells. The bit cell's margins (snm bench) and the Pelgrom pairs are
-schematic benches. Limits are the specification's and, where marked, the project's own rows.
-The [datasheet](docs/datasheet.md) lists every row with its run, and plots the main curves.
+Every figure below comes from the clean-clone CI run of 2026-12-26 at commit d36c9da (`.ci/run`,
+which ran `signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole). That run
+ended SIGNOFF PASS on colslice.toml and SIGNOFF FAIL on sram32.toml, on two items that were
+mended after it and checked by shorter runs, not by a second whole run: the project's own
+offset-budget row (first set at 6.5 mV, against the 7.22 mV that the drawn slice gave at ff;
+it now holds 7.5 mV, and the split rows' floor rose from 82 to 94 mV with it), and the planted
+header fault, which errored at sf instead of failing (design notes, active power on the
+redrawn slice). In every run of the macro's benches each colslice is the drawn slice's
+extracted netlist (wiring capacitance from Magic), while the timing block, the row decoder,
+the power block, the unselected columns and the kit cells at the pins stay schematics with
+junction areas and estimated wire loads; signoff labels such runs "on the schematic" because
+those blocks have no layout. The sequencer is co-simulated from its RTL, except in the sleep
+and power benches, which run its routed netlist of kit cells. The bit cell's margins (snm
+bench) and the Pelgrom pairs are schematic benches. Limits are the specification's and, where
+marked, the project's own rows. The [datasheet](docs/datasheet.md) lists every row with its
+run, and plots the main curves.
 
 | row | limit | result | corners | netlist | status |
 |---|---|---|---|---|---|
-| Read access, CLK rise to last Q at 50% (access bench, inputs at the setup limit) | 4.0 ns (stretch 2.5) | 2.570 ns at -40 C, 2.410 ns at 85 C | ss at -40 and 85 C | extracted slice | met; stretch missed at -40 C |
-| Sense amplifier offset sigma, 40 samples, untrimmed (offset bench, the macro's timing block firing it) | 8 mV | 3.90 mV tt, 3.56 mV ss, 4.11 mV ff; the drawn slice adds a systematic mean of +6.1, +0.9 and +13.3 mV | tt ss ff | extracted slice | met |
+| Read access, CLK rise to last Q at 50% (access bench, inputs at the setup limit) | 4.0 ns (stretch 2.5) | 3.167 ns at -40 C, 2.839 ns at 85 C | ss at -40 and 85 C | extracted slice | met; stretch missed |
+| Sense amplifier offset sigma, 40 samples, untrimmed (offset bench, the macro's timing block firing it) | 8 mV | 6.94 mV tt, 6.36 mV ss, 7.22 mV ff; 6.69 mV fs (project row) | tt ss ff, and fs | extracted slice | met |
+| Offset with mismatch off, the drawn slice's systematic part (project row) | 2 mV either way | +0.39 mV at every corner (the midpoint of a 0.78 mV bracket) | every corner | extracted slice | met |
 | Whole macro at tt: both checkerboards, 1 us retention, wake, read-back (macro bench) | 768 bits | 768 | tt | extracted slice | met |
 | Both patterns written and read at 100 MHz (patterns bench) | 512 bits | 512 at every corner | every corner | extracted slice | met |
 | Read static noise margin, mean - 3 sigma, 40 samples (snm bench) | 50 mV | 252.8 mV worst, at sf (tt 321.8, ss 330.2, ff 289.4, fs 327.9) | every corner | schematic cell | met |
-| Wake, PD release to the first read's last rising Q bit (retention bench, worse of two wakes) | 50 ns | 41.99 ns worst, at ss (tt 41.23, ff 40.88, sf 41.74, fs 41.61) | every corner | extracted slice | met |
+| Wake, PD release to the first read's last rising Q bit (retention bench, worse of two wakes) | 50 ns | 42.41 ns worst, at ss (tt 41.46, ff 41.01, sf 42.04, fs 41.96) | every corner | extracted slice | met |
 | Bits retained after collapsed-rail and 1 us wakes (retention bench) | 256 bits | 256 at every corner | every corner | extracted slice | met |
-| Power-down current, settled, CLK held (sleep bench, routed sequencer) | 2 uA (stretch 0.5) | 0.746 uA; VDDP 0.211 V, VSSA 0.483 V | ff | extracted slice | met; stretch missed |
-| Active power, alternating reads and writes (power bench, routed sequencer) | 0.6 mW | 0.735 mW | tt | extracted slice | **not met**, pending after four recorded attempts |
-| Model access against a whole-macro transistor read (model bench) | 10% | 3.03% worst, at sf (tt 2.55, ss 1.29, ff 0.88, fs 1.23) | every corner | model; the read on the extracted slice | met |
+| Power-down current, settled, CLK held (sleep bench, routed sequencer) | 2 uA (stretch 0.5) | 0.742 uA | ff | extracted slice | met; stretch missed |
+| Active power, alternating reads and writes (power bench, routed sequencer) | 0.6 mW | 0.594 mW | tt | extracted slice | met |
+| Model access against a whole-macro transistor read (model bench) | 10% | 2.63% worst, at sf (tt 1.62, ss 1.47, ff 0.69, fs 0.45) | every corner | model; the read on the extracted slice | met |
 | March C- on the timed model at 100 MHz (model bench, Icarus) | 160 reads | 160 at every corner | every corner | model | met |
 | Sequencer bench around the timed model (seq bench, Icarus) | 0 failed checks | 0 | | model and RTL | met |
 | Sequencer outputs unknown after reset (seq bench, Icarus) | 0 outputs | 0 | | RTL and routed gates | met |
 | Sequencer slack with a 5% derate, setup and hold (seq_flow bench, OpenROAD) | 0 ns | setup 0.052 ns and hold 0.079 ns at slow; 0.354 and 0.174 ns at fast | slow and fast Liberty | routed | met |
 | Sequencer routing: detailed-route DRC and antenna violations (seq_flow bench) | 0 | 0 | | routed | met |
-| The model's access, wake and power-down current (model_blocks bench, project rows) | 4.0 ns, 50 ns, 2 uA | access 2.610 ns worst at ss; wake 42.31 ns worst at ss; pd 0.873 uA worst at fs (0.796 at ff) | every corner | model | met |
+| The model's access, wake and power-down current (model_blocks bench, project rows) | 4.0 ns, 50 ns, 2 uA | access 3.214 ns worst at ss; wake 42.91 ns worst at ss; pd 0.873 uA worst at fs (0.796 at ff) | every corner | model | met |
 | Unique word per address, written and read back (address bench, project row) | 256 bits | 256 | tt | extracted slice | met |
 | Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | 32 at every corner | every corner | extracted slice | met |
 | Read on the power-down edge, on Q 0.1 ns after the next rise (retention bench, project row) | 8 bits | 8 at every corner | every corner | extracted slice | met |
-| Split ST - SC at SAE, least over every read (patterns bench, project row) | 50 mV | 58.1 mV worst, at fs (tt 87.2, ss 77.6, ff 95.5, sf 79.3); DL - DLB 99.9 mV at fs | every corner | extracted slice | met |
-| PCHB high before any wordline rises (patterns bench, project row) | 50 ps | 78.4 ps worst, at ff (tt 113.3, ss 168.5, sf 135.3, fs 153.3) | every corner | extracted slice | met |
-| Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | 160.7 ps worst, at ff (tt 226.7, ss 415.7, sf 361.8, fs 263.3) | every corner | extracted slice | met |
-| VSSA rise over the read cycles (patterns bench, project row) | 20 mV | 13.8 mV worst, at ff (tt 9.5, ss 6.4, sf 7.5, fs 7.4) | every corner | extracted slice | met |
-| VDDP droop over the read cycles (patterns bench, project row) | 30 mV | 21.8 mV worst, at ff (tt 16.0, ss 12.7, sf 13.6, fs 13.8) | every corner | extracted slice | met |
+| Split ST - SC at SAE by the bit read, least over every read (patterns bench, project rows) | 94 mV, 2 x (6 sigma + \|mean\|) | reads of 1: 106.6 mV worst, at fs (tt 170.3, ss 169.2, ff 179.6, sf 189.5); reads of 0: 106.8 mV at fs | every corner | extracted slice | met |
+| Offset sigma that the split floor assumes (offset bench, project row) | 7.5 mV | 7.22 mV worst, at ff | tt ss ff fs | extracted slice | met at 7.5 mV; missed the first bound of 6.5 mV in that run |
+| PCHB high before any wordline rises (patterns bench, project row) | 50 ps | 95.1 ps worst, at ff (tt 132.0, ss 194.6, sf 163.0, fs 175.0) | every corner | extracted slice | met |
+| Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | 113.5 ps worst, at ff (tt 174.8, ss 350.9, sf 323.4, fs 199.1) | every corner | extracted slice | met |
+| VSSA rise over the read cycles (patterns bench, project row) | 20 mV | 13.3 mV worst, at ff (tt 8.9, ss 6.3, sf 7.2, fs 6.8) | every corner | extracted slice | met |
+| VDDP droop over the read cycles (patterns bench, project row) | 30 mV | 13.3 mV worst, at ff (tt 10.3, ss 7.7, sf 8.6, fs 9.1) | every corner | extracted slice | met |
 | Write margin, mean - 3 sigma, 40 samples (snm bench, project row) | 10% of VDD | 13.6% worst, at fs (tt 26.4, ss 20.8, ff 30.2, sf 33.5) | every corner | schematic cell | met |
 | Hold margin at the settled retention state, mean - 3 sigma, 40 samples (snm bench, project row) | 50 mV | 273.7 mV worst, at fs (tt 582.3, ss 509.3, ff 559.6, sf 437.7) | every corner | schematic cell | met |
 | Retention cell voltage at ff, 1.62 V (snm bench, project row) | 0.9 V | 1.154 V | ff at 1.62 V | schematic cell | met |
 | Inputs 0.1 ns inside setup and hold, written and read back (latch bench, project row) | 4 bits | 4 at every corner | every corner | extracted slice | met |
 | Offset bisection repeated on one draw (offset_repeat bench, project row) | 0.05 mV | 0 mV in 4 samples | tt | extracted slice | met |
-| Power-down current with CLK running in retention (sleep bench, routed sequencer, project row) | 2 uA (stretch) | 1.614 uA | ff | extracted slice | met |
+| Power-down current with CLK running in retention (sleep bench, routed sequencer, project row) | 2 uA (stretch) | 1.605 uA | ff | extracted slice | met |
 | The slice alone, written and read through the timing block and row decoder (slice bench, colslice.toml) | 2 bits | 2 at every corner | every corner | extracted slice | met |
-| colslice DRC (Magic and the kit's KLayout deck), LVS (netgen), extraction | clean, matched | clean, matched; 936.8 um2 | | layout | met |
-| Planted faults: a bitline via missing from the layout, the isolation driven from the precharge clock, the header's fingers by the kit's mult, a settle count of 0 | caught | all four caught (lvs; slice_bits; model_wake_ns; seq_bench) | | | met |
+| The slice's split at SAE in each read (slice bench, colslice.toml) | 94 mV | reads of 1: 98.3 mV worst, at fs; reads of 0: 100.6 mV at fs (every other corner 179 to 203 mV) | every corner | extracted slice | met |
+| The slice's wiring balance onto ST and SC, DL and DLB, BL and BLB (coupling bench, colslice.toml) | clocks 0.02 fF, other nets 0.05 fF, totals 1% | worst clock 0.0025 fF (SAE onto ST and SC), worst other 0.0187 fF (BL onto DL and DLB); totals 0.053% apart | | extracted slice | met |
+| colslice DRC (Magic and the kit's KLayout deck), LVS (netgen), extraction | clean, matched | clean, matched; 867 um2 | | layout | met |
+| Planted faults: a bitline via missing from the layout, the isolation driven from the precharge clock, the header's fingers by the kit's mult, a settle count of 0 | caught | the via, the isolation (slice_split_one_mv) and the settle count caught in that run; the header fault errored at sf and was mended after it (design notes) | | | see the header fault |
 
-Access at the other corners (printed only): 1.666 ns tt, 1.274 ns ff, 2.316 ns sf, 2.021 ns
-fs. The split, race and rail rows per corner, the offset's systematic part on the drawn slice,
-the power split by block and the model's derivation are in
-[docs/design-notes.md](docs/design-notes.md) and [docs/sizing.md](docs/sizing.md).
-`colslice.toml` ends SIGNOFF PASS; `sram32.toml` ends SIGNOFF OPEN, with active power, the one
-row still missed, on the pending list and nothing else failing.
+Access at the other corners (printed only): 1.904 ns tt, 1.396 ns ff, 2.897 ns sf, 2.351 ns
+fs. The access stretch of 2.5 ns, already missed at ss -40 C before (2.57 ns), is now further
+off: the sense chain was drawn at minimum width to meet active power, which moves SAE later.
+The split, race and rail rows per corner, the power split by block and the model's derivation
+are in [docs/design-notes.md](docs/design-notes.md) and [docs/sizing.md](docs/sizing.md).
+Nothing stands on the pending list.
 
 ### Run time
 
-signoff runs eight simulations at a time. In that CI run `.ci/run` took 46.6 minutes on 8 cores:
-`colslice.toml` 31 s of wall time and 1 CPU-minute, `sram32.toml` 44 minutes 46 s and 316
-CPU-minutes (its benches 44 minutes, the two planted faults 45 s). signoff starts the runs in
-the order of the locked rows, so the macro bench (about 27 minutes with the machine loaded)
-began only after the patterns runs, the 200 snm runs and the 120 offset samples had been
-dispatched, about 19 minutes in, and its end is the benches' end. The cuts that brought the run
-under an hour are in the design notes (CI's run time): the patterns, macro and address benches
-at reltol 2e-3, and the planted header fault aimed at a short bench of the model's block decks.
-The run before the header fault moved, at commit 84c642a, took 63.7 minutes, 10 of them in
-that fault's five reruns of the whole model bench.
+signoff runs eight simulations at a time. In that CI run `.ci/run` took about 53 minutes on 8
+cores: `colslice.toml` 52 s of wall time and 2 CPU-minutes, `sram32.toml` 48 minutes of
+benches and 39 s of planted faults (the run stopped on its failure before printing its CPU
+minutes). The macro bench, about 27 minutes, began only 24 minutes in, after the patterns runs,
+the snm samples and the 160 offset samples at four corners had been dispatched, so its end is
+the benches' end. The earlier cuts that keep the run near an hour are in the design notes
+(CI's run time).
 
 ## The drawn column slice
 

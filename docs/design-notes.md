@@ -716,7 +716,7 @@ are in the sizing notes (sense amplifier; active power budget).
   -j 3 --out build/signoff/offset_C`), against 5.84 mV predicted; mismatch-free means between
   -1.2 and +0.4 mV. Active power 0.4757 mW (`power_a1`), access at ss 2.250 ns at -40 C and
   2.091 ns at 85 C (`access_a1`). At ff, 6.41 mV with a 2 mV mean would need 81 mV of split
-  against the 76 mV that the split rows held at the time (82 mV now, for 6.5 mV), so the pairs were widened to half the first area
+  against the 76 mV that the split rows held at the time (94 mV now, for 7.5 mV), so the pairs were widened to half the first area
   (halves 2/0.5, PMOS 2/0.5): 5.68 mV at tt and 6.01 mV at ff (`offset_tt_b`, `offset_ff_b`).
 - **The patterns bench stops on the schematic slice** after its whole run, at "no such vector
   xcore.xslice0.xsa_st": its probes name the drawn slice's flat nets. The schematic splits
@@ -956,7 +956,7 @@ Attempt 7 is the design as built. Its cost is access: SAE now comes later at ss,
 bench at ss reads 3.167 ns at -40 C and 2.839 ns at 85 C on the extracted slice (`signoff sim
 signoff/sram32.toml access --corner ss --at temp=-40,85 -j 2`, scratch copy), inside the 4.0 ns
 row and above the 2.5 ns stretch row. The later SAE gives more split: the patterns bench at fs
-keeps 106.6 mV on reads of 1 and 106.8 mV on reads of 0 against the 82 mV floor, with PCHB before
+keeps 106.6 mV on reads of 1 and 106.8 mV on reads of 0 against the floor (82 mV then, 94 mV now), with PCHB before
 any wordline by 175 ps and every wordline shut 199 ps before PCHB falls (`--corner fs`, scratch
 copy). The 0.55 mW aimed at is not reached; the next levers are the slice's wiring (SAE, DT and
 DF run the length of the periphery) and the sequencer's clock, which still toggles in RUN.
@@ -969,10 +969,34 @@ DF run the length of the periphery) and the sequencer's clock, which still toggl
   shut through the read, yet both reads came out right at every corner: ST stood about 2 mV
   above SC at SAE, coupled from the data lines, and with the drawn offset gone that was enough.
   The slice bench now prints each read's split at SAE's rise, with rows at the split rows'
-  82 mV floor; under the fault they read 1.4 and 1.2 mV at fs (scratch run), and the fault is
+  floor (94 mV); under the fault they read 1.4 and 1.2 mV at fs (scratch run), and the fault is
   aimed at slice_split_one_mv.
 - **The bench fixtures still carried the first amplifier's loads.** The io fixture (slice,
   latch and model benches) stood for the other seven slices with lumped gates sized for the
   first amplifier, and both fixtures typed in the first slice's wiring on the crossing nets.
   Both now follow the amplifier as built and the redrawn slice's extraction (PCHB 4.1, SAE 9.8,
   LE 2.7, RDWB 2.0, LCLK 2.7, WEN 1.4, SEL 2.4, SELB 2.8, QCLR 0.3 and 1.5 fF a wordline).
+
+### The clean-clone CI run of the redrawn slice
+
+The first whole run (the clean-clone CI run of commit d36c9da, recorded in the README) passed
+colslice.toml and every binding row, active power at 0.594 mW included, and failed two items
+of the project's own.
+
+- **The drawn slice's offset sigma is above the schematic's.** It read 6.94 mV at tt, 6.36 at
+  ss, 7.22 at ff and 6.69 at fs, against 5.75, 5.07, 6.01 and 5.71 mV on the schematic and
+  5.87, 5.46 and 5.97 mV on the same drawing before the timing block's last changes (the
+  smaller SAE driver and sense chain, and the fixtures' loads from the redrawn slice). The
+  locked 8 mV row holds, but the project's budget row at 6.5 mV, which the split rows' 82 mV
+  floor assumed, missed at ff. The slower SAE edge is the likely cause; it was not measured
+  apart. Fix: the floor follows the amplifier as it now is, 2 x (6 x 7.5 + 2) = 94 mV, and
+  the budget row holds 7.5 mV. The split rows keep 106.6 mV (patterns, fs) and 98.3 mV (slice
+  bench, fs), the least over every corner.
+- **The planted header fault errored instead of failing.** With the header 64 times too weak,
+  the model's wake went to 54.5 ns at ss, a catch, but at sf the block read on the io fixture
+  never reached Q, and the characterisation script stopped with an error there, so signoff
+  counted the item as an error, not a failure. A block read that never completes is the
+  circuit's failure: the script now prints no access, wake, power-down or March figure for
+  it, so the model's rows fail at that corner rather than the run. Its unit tests check that a
+  missing Q or SAE edge counts as such a failure, while a missing vector or stages out of
+  order still stop the script.

@@ -60,7 +60,7 @@ block, the drawn slice) was read against the specification and the landed netlis
 | D2 | CI cannot hold 60 minutes if every new check is a whole-macro run. | medium | The latch and slice benches run on the timing block, the row decoder and one slice; the offset bench bisects once a sample; bypass is on; the model's transistor read is two cycles from .ic; the planted faults rerun the slice's short row, the model bench and the sequencer bench; the patterns, macro and address benches run at reltol 2e-3. | CI's printed wall and CPU minutes for each configuration. |
 | D3 | The 0.54 mW budget is out of reach with the first three levers alone. | high | The budget is set from the fair pattern's measured figure and lists the sequencer's clock. All the levers were tried but the self-timed write wordline cut-off, which cannot save the half-selected bitlines' charge at tt (they reach 0.02 V 0.35 ns after the wordline opens, sooner than a write at sf completes). active_mw stays pending with its analysis. | power bench; budget table in docs/sizing.md; design notes, attempts at missed limits. |
 | D4 | A bitline split overstates what the amplifier sees behind the mux and the isolation device. | high | The split row measures ST - SC at SAE, with DL - DLB printed beside it. | patterns bench, every corner (split_mv, dl_split_mv). |
-| D5 | An isolation fault on the wrong phase only slows the read and can pass. | medium | The planted fault drives RDWB from the PCHB driver's input, so the isolation is open only while PCHB is low and the amplifier never sees its data lines during a read. Scratch runs of the slice's row with the patch applied first missed at tt, ff, sf and fs and passed at ss, where the data lines' swing reaches the closed amplifier through coupling; with the slice bench's fixture on the core's loads it misses at all five corners. | tests/faults/sa_isolation_on_pchb.patch, run by `signoff run signoff/colslice.toml`. On the redrawn slice the faulted reads still came out right, ST standing about 2 mV above SC at SAE through coupling from the data lines, so the fault is now aimed at slice_split_one_mv, the slice bench's split at SAE (1.4 mV under the fault at fs in a scratch run, against 82 mV). |
+| D5 | An isolation fault on the wrong phase only slows the read and can pass. | medium | The planted fault drives RDWB from the PCHB driver's input, so the isolation is open only while PCHB is low and the amplifier never sees its data lines during a read. Scratch runs of the slice's row with the patch applied first missed at tt, ff, sf and fs and passed at ss, where the data lines' swing reaches the closed amplifier through coupling; with the slice bench's fixture on the core's loads it misses at all five corners. | tests/faults/sa_isolation_on_pchb.patch, run by `signoff run signoff/colslice.toml`. On the redrawn slice the faulted reads still came out right, ST standing about 2 mV above SC at SAE through coupling from the data lines, so the fault is now aimed at slice_split_one_mv, the slice bench's split at SAE (1.4 mV under the fault at fs in a scratch run, against 94 mV). |
 
 ## Review of the drawn slice, the model and the sequencer
 
@@ -78,12 +78,12 @@ clean-clone CI run recorded in the README.
 | F2 | ST and SC shared diffusion unequally, and the dummies sat in separate diffusions 1.8 um from the outer gates. | medium | Each drain of the pair lies between two fingers of its own device, with equal junctions on ST and SC (1.83 um2 and 12.1 um of perimeter a node, ten terminals each, read from the extracted netlist); dummies in the same diffusion at the same gate pitch, the NMOS dummies tied to TAIL (with a VSS gate netgen kept them as devices). The fold is ABAB, not ABBA: an ABBA fold cannot be mirrored onto itself with ST and SC swapped, and left 0.29 fF more of rail on SC. The centroids of ST's and SC's devices are 1.8 um apart, so a linear Vth gradient of g mV/um adds 1.8 g mV, which no bench models. | extracted netlist; offset mean row. |
 | F3 | PCHB ran beside DLB and BLB, skewing every read's split by polarity. | medium | PCHB equidistant from both lines of each pair. | coupling bench on the extracted slice (colslice.toml rows coupling_clock_dl_ff and coupling_clock_bl_ff, 0.02 fF); split rows by polarity. |
 | F4 | The layout script held a small placer and track sorter, five tiers and about 175 um of met3 spines, with inverters split across tiers. | high | Three tiers written out as explicit strips and track lists, each inverter whole in a tier, sizes read from the block netlists. Signal met3 is about 160 um, so the wiring still costs about 75 uA of active power (a scratch copy of the power deck with the slice's capacitors removed). | DRC, LVS and extraction in colslice.toml; the coupling bench's seven rows (clocks at most 0.02 fF, other nets 0.05 fF, ST and SC totals within 1%); power bench. |
-| F5 | The amplifier was sized above its offset budget and drew 122 of 408 uA at tt. | high | Pairs at half their area (NMOS two 2/0.5 halves a side, PMOS 2/0.5) for about 6 mV sigma by the Pelgrom relation; tail 3 um, reset stacks 1 um, output side at half. | offset bench (40 samples at tt, ss, ff, fs; project row sa_offset_budget_mv at 6.5 mV); access bench at ss; power bench at tt. |
+| F5 | The amplifier was sized above its offset budget and drew 122 of 408 uA at tt. | high | Pairs at half their area (NMOS two 2/0.5 halves a side, PMOS 2/0.5), 5.5 mV sigma by the Pelgrom relation and 5.1 to 6.0 mV measured on the schematic; tail 3 um, reset stacks 1 um, output side at half. On the drawn slice, with the timing block as finally sized, the sigma is 6.4 to 7.2 mV, inside the 8 mV limit. | offset bench (40 samples at tt, ss, ff, fs; project row sa_offset_budget_mv at 7.5 mV); access bench at ss; power bench at tt. |
 
 ## Review of the plan after the third review
 
 | id | failing case | severity | fix | test or run that shows it |
 |---|---|---|---|---|
-| G1 | A 50 mV split floor stops protecting a smaller amplifier: a four-sigma weak cell keeps about half the nominal split. | high | Split rows by polarity at 2 x (6 sigma + \|mean\|) = 82 mV, for a sigma of 6.5 mV (held by sa_offset_budget_mv) and the mean at its 2 mV bound; the same floor on the slice's own split rows. | patterns bench at every corner (split_one_mv, split_zero_mv); slice bench at every corner (slice_split_one_mv, slice_split_zero_mv); offset rows at tt, ss, ff and fs. |
+| G1 | A 50 mV split floor stops protecting a smaller amplifier: a four-sigma weak cell keeps about half the nominal split. | high | Split rows by polarity at 2 x (6 sigma + \|mean\|) = 94 mV, for a sigma of 7.5 mV (the drawn slice gave 6.4 to 7.2 mV; held by sa_offset_budget_mv) and the mean at its 2 mV bound; the same floor on the slice's own split rows. | patterns bench at every corner (split_one_mv, split_zero_mv); slice bench at every corner (slice_split_one_mv, slice_split_zero_mv); offset rows at tt, ss, ff and fs. |
 | G5 | A coupling row on any moving net is unmeetable in a mirrored layout and loose where it matters. | medium | Mirror pairs are compared, \|C(N, ST) - C(N', SC)\|, with DL and DLB, BL and BLB, S and R as mirrors and each clock (and TAIL) its own; the worst clock and the worst other net onto each pair are rows. | coupling bench (tools/coupling.py, with its tests) on the extracted slice in colslice.toml. |
 

@@ -46,7 +46,7 @@ The offset limit is 8 mV sigma, untrimmed. The pairs are sized for about 6 mV, a
 because every read recharges their gates (active power budget, below). The split that the
 amplifier needs follows its offset: a cell four sigma weak keeps about half the nominal split
 (bitline split, below), so each polarity's least split at SAE must reach 2 x (6 sigma + |mean|),
-82 mV for 6.5 mV of sigma and a 2 mV mean. In the latch both cross-coupled pairs act at the
+94 mV for the 7.5 mV that the drawn slice's sigma stays under and a 2 mV mean. In the latch both cross-coupled pairs act at the
 decision, the PMOS pair referred to the input through the ratio of transconductances, which at
 equal current is the ratio of overdrives r = Vov,n / Vov,p:
 
@@ -98,9 +98,10 @@ A weak cell's read current follows the current-mismatch relation with the K term
 sigma(dI/I) = 2 sigma(Vth) / Vov. For the access device at sf (Vov about 0.9 V) that is about 12%,
 so a cell four sigma weak keeps about half its nominal current. The nominal split at SAE must
 therefore be at least twice six sigma of offset plus its mean, for each polarity at every
-corner. The rows hold 82 mV, for a sigma of 6.5 mV (the 5.5 mV predicted for the amplifier as
-built, with room for the spread of a 40-sample sigma; a row holds the sigma to it) and the mean
-at its 2 mV bound. The first amplifier, at about 4 mV, needed 50 mV.
+corner. The rows hold 94 mV, for a sigma of 7.5 mV and the mean at its 2 mV bound. The floor was
+first 82 mV, for 6.5 mV (the 5.5 mV predicted for the amplifier as built, with room for the
+spread of a 40-sample sigma), but the drawn slice read 6.4 to 7.2 mV in the clean-clone CI run
+of the README, so the floor follows that figure, and a row holds the sigma to 7.5 mV. The first amplifier, at about 4 mV, needed 50 mV.
 
 ## Active power budget
 
@@ -203,7 +204,7 @@ drawn slice, whose wiring on ST and SC sets how far they follow the data lines: 
 extraction of the three-tier slice, with the pairs at 0.45 times the first area, kept 117.1 mV on
 reads of 1 and 117.9 mV on reads of 0 at fs (DL - DLB 145.1 mV, `signoff sim
 signoff/sram32.toml patterns --corner fs -j 1 --out build/signoff/pat_fs_drawn`), 35 mV above
-the 82 mV floor, so the read wordline pulse is unchanged.
+the floor, now 94 mV, so the read wordline pulse is unchanged.
 
 | corner | sizes | reads of 1 | reads of 0 | DL - DLB | run |
 |---|---|---|---|---|---|
