@@ -97,11 +97,13 @@ stretch row against 2 uA (results below).
 
 ## Curves
 
-Each plot below comes from the run named under it. The access and power-down sweeps and the
-butterfly were run with the commands of `make curves`, on the circuits and benches of commit
-3e3e62c with only the butterfly's output added to the snm bench; the sleep bench then ran the
-co-simulated sequencer, not its routed cells. `make plots` draws every PNG
-but the slice's from those run folders and from the offset samples of a whole signoff run.
+Each plot below comes from the run named under it. The access sweep was run with the commands
+of `make curves` on the circuit of commit d36c9da. The power-down sweep and the butterfly are
+older: they were run on the circuits and benches of commit 3e3e62c, before the sense amplifier
+was resized and the slice redrawn, with only the butterfly's output added to the snm bench, and
+the sleep bench then ran the co-simulated sequencer, not its routed cells. Neither was run
+again for the present circuit. `make plots` draws every PNG but the slice's from those run
+folders and from the offset samples of a whole signoff run.
 
 ### Access time
 
@@ -110,9 +112,10 @@ but the slice's from those run folders and from the offset samples of a whole si
 Access time, CLK rise to the last Q bit at 50%, from the access bench (extracted slice, other
 blocks schematic) at ss and tt, each at -40, 27 and 85 C and 1.62, 1.8 and 1.98 V. Runs
 `build/signoff/curves_access_ss` and `build/signoff/curves_access_tt`. The supply sets access
-far more than the temperature does. At 1.62 V the macro is slowest cold (2.57 ns at ss, -40 C,
-against 2.41 ns at 85 C), while at 1.98 V it is slowest hot (1.60 to 1.68 ns at ss). Every
-point meets 4.0 ns, and only ss at 1.62 V, -40 C misses the 2.5 ns stretch (2.47 ns at 27 C).
+far more than the temperature does. At 1.62 V the macro is slowest cold (3.17 ns at ss, -40 C,
+against 2.84 ns at 85 C), while at 1.98 V it is slowest hot (1.89 to 1.96 ns at ss). Every
+point meets 4.0 ns. The 2.5 ns stretch is missed at ss at 1.62 V at every temperature (2.93 ns
+at 27 C) and at tt at 1.62 V, -40 C (2.52 ns).
 
 ### Power-down current
 
@@ -136,7 +139,10 @@ Input offset of 40 mismatch samples at each of tt, ss, ff and fs, from the offse
 d36c9da. The red curve is a normal distribution with the sigma that the Pelgrom relations
 predict for the amplifier's pairs (Mismatch-driven sizing, section Sense amplifier), 5.5 mV,
 centred on each corner's measured mean. The drawn slice reads 6.4 to 7.2 mV, above the
-prediction and above the schematic's 5.1 to 6.0 mV, within the 8 mV limit. With mismatch off
+prediction and above the schematic's 5.1 to 6.0 mV, within the 8 mV limit. One draw sits at
++21 to +23 mV at every corner and makes up much of that spread. The 40-sample means, +2.2 to
++2.7 mV, lie about two standard errors (sigma over the root of 40, about 1.1 mV) from the
++0.39 mV that the bench gives with mismatch off. With mismatch off
 its offset is +0.39 mV at every corner, the midpoint of the bisection's last 0.78 mV bracket.
 
 ### Read butterfly
