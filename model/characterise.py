@@ -288,8 +288,20 @@ def agreement(model_access, transistor_access, missed):
             f"access_error_pct = {error_pct(model_access, transistor_access):.6g}"]
 
 
+def default_agreement(default_access, transistor_access):
+    """The model as a user instantiates it, with its default parameters, against this corner's
+    whole-macro read; with no transistor read there is no error figure, so its row fails."""
+    lines = [f"default_access_ns = {default_access:.6g}"]
+    if transistor_access is not None:
+        error = error_pct(default_access, transistor_access)
+        lines.append(f"default_access_error_pct = {error:.6g}")
+    return lines
+
+
 # the model in Icarus
 def run_march(params, folder):
+    """The March C- bench; each parameter given overrides the bench's default."""
+    Path(folder).mkdir(exist_ok=True)
     image = Path(folder) / "march.vvp"
     command = ["iverilog", "-g2012", "-o", str(image), "-s", "march_tb"]
     command += [f"-Pmarch_tb.{name}={value:.6e}" for name, value in params.items()]
@@ -348,12 +360,16 @@ def main(argv):
             transistor_access, missed = None, str(error)
 
     figures = run_march(params, folder)
+    if not blocks_only:
+        defaults = run_march({}, folder / "defaults")
     for name, value in params.items():
         print(f"{name.lower()} = {value:.6g}")
     print(f"vssa_v = {vssa:.6g}")
     print(f"access_ns = {figures['access_ns']:.6g}")
     if not blocks_only:
         for line in agreement(figures["access_ns"], transistor_access, missed):
+            print(line)
+        for line in default_agreement(defaults["access_ns"], transistor_access):
             print(line)
     print(f"wake_ns = {figures['wake_ns']:.6g}")
     print(f"pd_ua = {figures['pd_ua']:.6g}")

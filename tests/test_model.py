@@ -1,5 +1,6 @@
 """Known-answer tests of the model's characterisation driver."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -257,3 +258,39 @@ def test_agreement_known_answer_and_a_failed_read():
     failed = ch.agreement(1.1, None, "Q0 did not switch after the read at 5.14 ns")
     assert len(failed) == 1 and "access_error_pct =" not in failed[0]
     assert "Q0 did not switch" in failed[0]
+
+
+def test_default_agreement_known_answer_both_ways_and_a_failed_read():
+    lines = ch.default_agreement(1.690, 1.929)
+    assert lines[0] == "default_access_ns = 1.69"
+    assert lines[1] == "default_access_error_pct = 12.3898"
+    assert ch.default_agreement(2.168, 1.929)[1] == "default_access_error_pct = 12.3898"
+    assert ch.default_agreement(1.931, 1.929)[1] == "default_access_error_pct = 0.103681"
+    assert ch.default_agreement(1.690, None) == ["default_access_ns = 1.69"]
+
+
+DEFAULT = re.compile(r"parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def defaults(text):
+    """The real parameters' defaults of a module, name to value."""
+    found = {name: float(value) for name, value in DEFAULT.findall(text)}
+    if not found:
+        raise ValueError("no real parameter with a default")
+    return found
+
+
+def test_the_march_bench_runs_the_models_own_defaults():
+    model = defaults((ch.ROOT / "rtl" / "sram32x8_model.sv").read_text())
+    bench = defaults((ch.ROOT / "model" / "march_tb.sv").read_text())
+    assert bench and set(bench) <= set(model)
+    assert {name: model[name] for name in bench} == bench
+
+
+def test_defaults_reads_a_module_and_refuses_none():
+    text = "module m #(\n  parameter real T_A_NS = 0.25,  // a\n  parameter real I_B_UA = 2.7e-6\n);"
+    assert defaults(text) == {"T_A_NS": 0.25, "I_B_UA": 2.7e-6}
+    planted = defaults(text.replace("0.25", "0.52"))
+    assert planted != defaults(text)
+    with pytest.raises(ValueError):
+        defaults("module m; endmodule")
