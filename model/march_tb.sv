@@ -3,17 +3,19 @@
 `timescale 1ns / 1ps
 
 module march_tb #(
-  parameter real T_CLK_WLEN_NS  = 0.225,
-  parameter real T_WORDLINE_NS  = 0.211,
-  parameter real T_SPLIT_NS     = 0.500,
-  parameter real T_SENSE_NS     = 0.506,
-  parameter real T_OUTPUT_NS    = 0.249,
-  parameter real T_CLEAR_NS     = 0.429,
-  parameter real T_RESTORE_NS   = 6.93,
-  parameter real I_ARRAY_UA     = 2.45e-3,
-  parameter real I_HEADER_UA    = 2.87e-4,
-  parameter real I_DRIVERS_UA   = 2.7e-6,
-  parameter real I_SEQUENCER_UA = 1.1e-5
+  // the model's own defaults, the typical corner (tt, 1.8 V, 27 C); the model bench overrides
+  // them with each corner's characterisation
+  parameter real T_CLK_WLEN_NS  = 0.222692,
+  parameter real T_WORDLINE_NS  = 0.2154,
+  parameter real T_SPLIT_NS     = 0.697256,
+  parameter real T_SENSE_NS     = 0.529554,
+  parameter real T_OUTPUT_NS    = 0.266502,
+  parameter real T_CLEAR_NS     = 0.42912,
+  parameter real T_RESTORE_NS   = 6.92353,
+  parameter real I_ARRAY_UA     = 2.45393e-3,
+  parameter real I_HEADER_UA    = 2.86519e-4,
+  parameter real I_DRIVERS_UA   = 2.65445e-6,
+  parameter real I_SEQUENCER_UA = 1.09872e-5
 );
 
   localparam real PERIOD_NS = 10.0;

@@ -10,26 +10,29 @@
 `timescale 1ns / 1ps
 
 module sram32x8_model #(
+  // Defaults are the typical corner (tt, 1.8 V, 27 C) as the model bench characterises it
+  // (signoff sim signoff/sram32.toml model --corner tt); other corners pass their own.
+
   // read path, ns
-  parameter real T_CLK_WLEN_NS  = 0.225,    // CLK pin to WLEN
-  parameter real T_WORDLINE_NS  = 0.211,    // WLEN to the wordline
-  parameter real T_SPLIT_NS     = 0.500,    // wordline to SAE, the bitline split
-  parameter real T_SENSE_NS     = 0.506,    // SAE to the output latch (QI)
-  parameter real T_OUTPUT_NS    = 0.249,    // QI to the Q pin
-  parameter real T_CLEAR_NS     = 0.429,    // QCLR to Q low
+  parameter real T_CLK_WLEN_NS  = 0.222692,   // CLK pin to WLEN
+  parameter real T_WORDLINE_NS  = 0.2154,     // WLEN to the wordline
+  parameter real T_SPLIT_NS     = 0.697256,   // wordline to SAE, the bitline split
+  parameter real T_SENSE_NS     = 0.529554,   // SAE to the output latch (QI)
+  parameter real T_OUTPUT_NS    = 0.266502,   // QI to the Q pin
+  parameter real T_CLEAR_NS     = 0.42912,    // QCLR to Q low
 
   // input window, ns
   parameter real T_SETUP_NS     = 0.5,
   parameter real T_HOLD_NS      = 0.3,
 
   // wake, ns
-  parameter real T_RESTORE_NS   = 6.93,     // SLEEP fall to VDDP valid
+  parameter real T_RESTORE_NS   = 6.92353,    // SLEEP fall to VDDP valid
 
   // retention leakage, uA
-  parameter real I_ARRAY_UA     = 2.45e-3,  // cells from VDD, VSSA raised
-  parameter real I_HEADER_UA    = 2.87e-4,  // header off, into the collapsed VDDP
-  parameter real I_DRIVERS_UA   = 2.7e-6,   // mode drivers and Q gates on VDD
-  parameter real I_SEQUENCER_UA = 1.1e-5    // sequencer cells on VDD
+  parameter real I_ARRAY_UA     = 2.45393e-3, // cells from VDD, VSSA raised
+  parameter real I_HEADER_UA    = 2.86519e-4, // header off, into the collapsed VDDP
+  parameter real I_DRIVERS_UA   = 2.65445e-6, // mode drivers and Q gates on VDD
+  parameter real I_SEQUENCER_UA = 1.09872e-5  // sequencer cells on VDD
 ) (
   input  logic       CLK, CSB, WEB,
   input  logic [4:0] A,
