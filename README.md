@@ -31,7 +31,8 @@ always-on supply isolates, retains, wakes and counts a settle back to ready.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 2026-12-26 at commit d36c9da (`.ci/run`,
+Every figure below but the model-defaults row's, whose run is named in its row, comes from the
+clean-clone CI run of 2026-12-26 at commit d36c9da (`.ci/run`,
 which ran `signoff run` on `signoff/colslice.toml` and `signoff/sram32.toml` whole). That run
 ended SIGNOFF PASS on colslice.toml and SIGNOFF FAIL on sram32.toml, on two items that were
 mended after it and checked by shorter runs, not by a second whole run: the project's own
@@ -61,6 +62,7 @@ run, and plots the main curves.
 | Power-down current, settled, CLK held (sleep bench, routed sequencer) | 2 uA (stretch 0.5) | 0.742 uA | ff | extracted slice | met; stretch missed |
 | Active power, alternating reads and writes (power bench, routed sequencer) | 0.6 mW | 0.594 mW | tt | extracted slice | met |
 | Model access against a whole-macro transistor read (model bench) | 10% | 2.63% worst, at sf (tt 1.62, ss 1.47, ff 0.69, fs 0.45) | every corner | model; the read on the extracted slice | met |
+| Model at its default parameters, the typical corner's, against the whole-macro read (model bench, project row; from `signoff sim signoff/sram32.toml model --corner tt` on commit e5dffc3) | 10% | 1.62% (1.931 against 1.963 ns) | tt | model; the read on the extracted slice | met |
 | March C- on the timed model at 100 MHz (model bench, Icarus) | 160 reads | 160 at every corner | every corner | model | met |
 | Sequencer bench around the timed model (seq bench, Icarus) | 0 failed checks | 0 | | model and RTL | met |
 | Sequencer outputs unknown after reset (seq bench, Icarus) | 0 outputs | 0 | | RTL and routed gates | met |
@@ -161,7 +163,7 @@ module, and `signoff`, the installed sign-off command that runs every bench at i
     make run     # the whole macro at typical: both patterns, retention, wake, read-back
                  # (about 25 CPU-minutes; it prints its simulated time as it goes)
     make test    # the unit tests, then `signoff run` on each configuration in signoff/
-    make march   # the timed model's March C- in Icarus, with its typical parameters
+    make march   # the timed model's March C- in Icarus, at its defaults (the tt corner's)
 
 `make` alone builds the sequencer's co-simulation library, the bench stimulus, the checked core
 netlist and the slice's layout (`build/gds/colslice.gds`) from source, and runs the sequencer

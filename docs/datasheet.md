@@ -282,7 +282,10 @@ The following were not checked, or only in part:
 - The timed model takes its read stages from one io with the other seven io's loads, and its
   leakage from DC sweeps of one column. Its access agrees with the whole-macro transistor read
   within 2.7% at every corner. Its power-down current at ff is 7% above the sleep bench's,
-  because the header's leakage is counted with VDDP at 0 V.
+  because the header's leakage is counted with VDDP at 0 V. Its default parameters are the tt
+  corner's (1.8 V, 27 C): 1.62% from the tt whole-macro read (`signoff sim
+  signoff/sram32.toml model --corner tt` on commit e5dffc3); at another corner pass that
+  corner's figures, which the model bench prints.
 - Power-down current with CLK held settles within the sleep bench's 120 us only at ff, 85 C, so
   at lower leakage it is known only as an unsettled mean (Curves, power-down current).
 - Each sigma rests on 40 samples and can read about 11% off at one sigma.

@@ -637,6 +637,17 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
   stopped with an error.
 - **`matches` is a keyword in Icarus's SystemVerilog**, so a function of that name did not
   compile; it is `addressed`.
+- **The model's defaults were an earlier circuit's.** The read stages defaulted to 0.225,
+  0.211, 0.500, 0.506 and 0.249 ns, an access of 1.691 ns: the tt figures of the circuit in the
+  results table above. The model bench passes every corner's own parameters, so no row ran
+  the defaults that a user of `sram32x8_model` and `make march` get. The model bench now also
+  runs the March C- bench at its defaults, and the project row `model_defaults_error_pct` holds
+  them within 10% of the tt whole-macro read. On commit ad27dc4 the row missed: 1.691 against
+  1.963 ns, 13.85% (`signoff sim signoff/sram32.toml model --corner tt`). Every parameter
+  that the bench derives was then set from that one run (read stages summing to 1.931 ns,
+  T_CLEAR, T_RESTORE and the four leakages), and the same command on commit e5dffc3 reads
+  1.618%, the corner's own agreement figure. A unit test holds the March bench's defaults
+  equal to the model's.
 
 ## The sequencer's cells in the power benches, and CI's run time
 

@@ -87,3 +87,8 @@ clean-clone CI run recorded in the README.
 | G1 | A 50 mV split floor stops protecting a smaller amplifier: a four-sigma weak cell keeps about half the nominal split. | high | Split rows by polarity at 2 x (6 sigma + \|mean\|) = 94 mV, for a sigma of 7.5 mV (the drawn slice gave 6.4 to 7.2 mV; held by sa_offset_budget_mv) and the mean at its 2 mV bound; the same floor on the slice's own split rows. | patterns bench at every corner (split_one_mv, split_zero_mv); slice bench at every corner (slice_split_one_mv, slice_split_zero_mv); offset rows at tt, ss, ff and fs. |
 | G5 | A coupling row on any moving net is unmeetable in a mirrored layout and loose where it matters. | medium | Mirror pairs are compared, \|C(N, ST) - C(N', SC)\|, with DL and DLB, BL and BLB, S and R as mirrors and each clock (and TAIL) its own; the worst clock and the worst other net onto each pair are rows. | coupling bench (tools/coupling.py, with its tests) on the extracted slice in colslice.toml. |
 
+## Review of the timed model's defaults
+
+| id | failing case | severity | fix | test or run that shows it |
+|---|---|---|---|---|
+| M1 | The model's default read stages were an earlier circuit's: 1.691 against 1.963 ns at tt, 13.8% early. | low | Every derived parameter defaults to one tt model-bench run. | model bench at tt, project row model_defaults_error_pct (1.62%). |
