@@ -72,7 +72,7 @@ run, and plots the main curves.
 | Unique word per address, written and read back (address bench, project row) | 256 bits | 256 | tt | extracted slice | met |
 | Q held through a deselected cycle and a write (patterns bench, project row) | 32 bits | 32 at every corner | every corner | extracted slice | met |
 | Read on the power-down edge, on Q 0.1 ns after the next rise (retention bench, project row) | 8 bits | 8 at every corner | every corner | extracted slice | met |
-| Split ST - SC at SAE by the bit read, least over every read (patterns bench, project rows) | 94 mV, 2 x (6 sigma + \|mean\|) | reads of 1: 106.6 mV worst, at fs (tt 170.3, ss 169.2, ff 179.6, sf 189.5); reads of 0: 106.8 mV at fs | every corner | extracted slice | met |
+| Split ST - SC at SAE by the bit read, least over the patterns bench's reads, inputs settled 9.7 ns before the rise (patterns bench, project rows) | 94 mV, 2 x (6 sigma + \|mean\|) | reads of 1: 106.6 mV worst, at fs (tt 170.3, ss 169.2, ff 179.6, sf 189.5); reads of 0: 106.8 mV at fs | every corner | extracted slice | met for those reads; less split with A0, A or D at the setup limit |
 | Offset sigma that the split floor assumes (offset bench, project row) | 7.5 mV | 7.22 mV worst, at ff | tt ss ff fs | extracted slice | met at 7.5 mV; missed the first bound of 6.5 mV in that run |
 | PCHB high before any wordline rises (patterns bench, project row) | 50 ps | 95.1 ps worst, at ff (tt 132.0, ss 194.6, sf 163.0, fs 175.0) | every corner | extracted slice | met |
 | Every wordline low before PCHB falls (patterns bench, project row) | 50 ps | 113.5 ps worst, at ff (tt 174.8, ss 350.9, sf 323.4, fs 199.1) | every corner | extracted slice | met |
@@ -95,7 +95,13 @@ fs. The access stretch of 2.5 ns, already missed at ss -40 C before (2.57 ns), i
 off: the sense chain was drawn at minimum width to meet active power, which moves SAE later.
 The split, race and rail rows per corner, the power split by block and the model's derivation
 are in [docs/design-notes.md](docs/design-notes.md) and [docs/sizing.md](docs/sizing.md).
-Nothing stands on the pending list.
+
+The split rows are the least over the patterns bench's reads, whose inputs settle 9.7 ns
+before the CLK rise. A read whose A0, A[4:1] or D changes at the setup limit starts with the
+data lines apart against the bit read, because a late A0 switches the column select at the
+rise and a late D flips the write data latch's outputs, which couple onto the bitlines and data
+lines. Such reads keep less split, at fs down to the 94 mV floor, and no bench measures their
+split.
 
 ### Run time
 
@@ -116,10 +122,11 @@ block netlists in ip/: 16 cells on one bitline pair (one cell drawn and mirrored
 tiers under the column. The first holds the precharge, equalizer, mux half and write
 pull-downs, the second the whole sense amplifier, and the third the output latch and the write
 data latch. The amplifier's tier is drawn as a mirror image about the slice's centre line, with
-ST's side on the left: the pairs are interdigitated so that the mirror takes each ST finger onto
-an SC finger, ST and SC cross twice on four tracks between the NMOS and PMOS rows so that each
-runs as long beside one row as beside the other, and neither has any met3. Every track and
-strip is written out in the script. The slice is 11.8 by 73.5 um (867 um2), two cell pitches wide.
+ST's side on the left. The pairs are interdigitated so that the mirror takes each ST finger onto
+an SC finger, and they are not yet common-centroid: ST's and SC's centroids are 1.8 um apart,
+which the pending list holds open. ST and SC cross twice on four tracks between the NMOS and
+PMOS rows so that each runs as long beside one row as beside the other, and neither has any
+met3. Every track and strip is written out in the script. The slice is 11.8 by 73.5 um (867 um2), two cell pitches wide.
 `signoff run signoff/colslice.toml` checks it clean in Magic's and the kit's KLayout DRC,
 matched by netgen, extracts its wiring capacitance, and holds the extracted wiring's balance
 (`tools/coupling.py`: each net's coupling onto ST, DL and BL against its mirror's onto SC, DLB

@@ -574,23 +574,13 @@ followed by a power-down, a wake released just after a rise, and a read-back of 
 
 ### Results
 
-`signoff sim signoff/sram32.toml model --corner X -j 1 --out build/signoff/model_X`, one run a
-corner, with the fixture above. CPU time is user and system time of the whole command under
-`/usr/bin/time`, signoff included. The block decks take 18 to 25 s of it, the March C- under a
-second, and the whole-macro read the rest.
-
-| corner | model access | transistor access | error | model wake | model pd | VSSA | T_RESTORE | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.691 ns | 1.734 ns | 2.5% | 41.39 ns | 0.0028 uA | 0.352 V | 6.93 ns | 112 s |
-| ss | 2.610 ns | 2.648 ns | 1.4% | 42.31 ns | 3.4e-5 uA | 0.324 V | 10.89 ns | 115 s |
-| ff | 1.314 ns | 1.326 ns | 0.9% | 41.01 ns | 0.796 uA | 0.483 V | 4.86 ns | 55 s |
-| sf | 2.323 ns | 2.396 ns | 3.1% | 42.02 ns | 6.3e-5 uA | 0.248 V | 7.75 ns | 150 s |
-| fs | 2.052 ns | 2.078 ns | 1.2% | 41.75 ns | 0.873 uA | 0.573 V | 9.17 ns | 57 s |
-
-March C- read all 160 words correctly at every corner. At ff the model's power-down current is
-within 7% of the sleep bench's 0.742 uA, with VSSA at 0.483 V on both; the difference is the
-header counted at VDDP = 0 V. The model's wake follows the sequencer, since the header's restore
-takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
+The model's figures at each corner are the datasheet's rows model_access_ns, model_wake_ns,
+model_pd_ua and model_agreement_pct (Results), from the run that the datasheet's results name.
+There the model's access is 1.931 ns at tt and 3.214 ns at ss, within 2.7% of the whole-macro
+read at every corner, and March C- reads all 160 words correctly at every corner. At ff the
+model's power-down current, 0.796 uA, is 7% above the sleep bench's 0.742 uA. The difference
+is the header, counted at VDDP = 0 V. The model's wake, 41.1 to 42.9 ns, is the sequencer's
+count, because at every corner VDDP is restored before the first access.
 
 ### Failures met
 
@@ -638,16 +628,16 @@ takes at most 11 ns of the 25 ns between SLEEP's fall and the first access.
 - **`matches` is a keyword in Icarus's SystemVerilog**, so a function of that name did not
   compile; it is `addressed`.
 - **The model's defaults were an earlier circuit's.** The read stages defaulted to 0.225,
-  0.211, 0.500, 0.506 and 0.249 ns, an access of 1.691 ns: the tt figures of the circuit in the
-  results table above. The model bench passes every corner's own parameters, so no row ran
-  the defaults that a user of `sram32x8_model` and `make march` get. The model bench now also
-  runs the March C- bench at its defaults, and the project row `model_defaults_error_pct` holds
-  them within 10% of the tt whole-macro read. On commit ad27dc4 the row missed: 1.691 against
-  1.963 ns, 13.85% (`signoff sim signoff/sram32.toml model --corner tt`). Every parameter
-  that the bench derives was then set from that one run (read stages summing to 1.931 ns,
-  T_CLEAR, T_RESTORE and the four leakages), and the same command on commit e5dffc3 reads
-  1.618%, the corner's own agreement figure. A unit test holds the March bench's defaults
-  equal to the model's.
+  0.211, 0.500, 0.506 and 0.249 ns, an access of 1.691 ns: the tt figures of the bench's first
+  runs, on the circuit before the sense amplifier was halved and the slice redrawn. The model
+  bench passes every corner's own parameters, so no row ran the defaults that a user of
+  `sram32x8_model` and `make march` get. The model bench now also runs the March C- bench at
+  its defaults, and the project row `model_defaults_error_pct` holds them within 10% of the tt
+  whole-macro read. On commit ad27dc4 the row missed: 1.691 against 1.963 ns, 13.85%
+  (`signoff sim signoff/sram32.toml model --corner tt`). Every parameter that the bench derives
+  was then set from that one run (read stages summing to 1.931 ns, T_CLEAR, T_RESTORE and the
+  four leakages), and the same command on commit e5dffc3 reads 1.618%, the corner's own agreement
+  figure. A unit test holds the March bench's defaults equal to the model's.
 
 ## The sequencer's cells in the power benches, and CI's run time
 

@@ -40,7 +40,7 @@ cases it found, and what the core now does about each:
 |---|---|---|---|---|
 | C1 | In a write the amplifier's isolation passed DL's low to about \|Vtp\|, so an S or R inverter conducted for the whole high phase (about 66 uA of the bench's 439 uA at tt). | high | The isolation gates have their own control, RDWB, low only in a selected read while CLK is high and until one chain pair before SAE. Writes, deselected cycles and ISO keep the amplifier isolated. | power bench (row active_mw at tt); slice and patterns benches read through the new control at every corner. |
 | C2 | The power bench wrote 0x00 into one column and read words it had never written, so A0, D and Q hardly toggled. | high | The bench alternates writes of changing data into both columns on changing rows with reads of the word written two cycles before, and Q turns over every bit on each read. | tests/test_stimulus.py (A0, every D bit and every Q bit toggle in the window; every read is of a written word); power bench. |
-| C3 | Every read swung the bitlines and data lines to near 0 V before SAE. | high | A read's wordline is a pulse, cut by the sense chain's first stage, so the data lines swing about 0.4 V; SAE waits for ST and SC to follow (design notes, attempts at missed limits). | patterns bench: split_mv (ST - SC at SAE, least over every read) at every corner, dl_split_mv beside it; power bench. |
+| C3 | Every read swung the bitlines and data lines to near 0 V before SAE. | high | A read's wordline is a pulse, cut by the sense chain's first stage, so the data lines swing about 0.4 V; SAE waits for ST and SC to follow (design notes, attempts at missed limits). | patterns bench: split_mv (ST - SC at SAE, least over the bench's reads) at every corner, dl_split_mv beside it; power bench. |
 | C4 | The write data latch had no input delay, so its hold margin against LCLK was about zero at ss. | medium | The same two-inverter input delay as the address and control latches. | latch bench: inputs moved 0.1 ns inside the hold and the setup limit, every written value read back, every corner (row latch_bits). |
 | C5 | The offset bench fired SAE and LE from ideal 100 ps edges. | medium | The offset bench drives the amplifier from the macro's own timing block, with seven more amplifiers and the other blocks' gate loads on SAE, RDWB, LE and PCHB. One bisection a sample; the repeat check is a short bench of its own. | offset bench (row sa_offset_mv, 40 samples at tt, ss and ff, extracted slice); offset_repeat bench (row offset_repeat_mv). |
 | C6 | The PCHB-before-WL margin was measured once, before the amplifiers' reset gates were added to PCHB. | medium | Both race margins are rows. Their first runs failed both (33 ps at ff; in writes PCHB fell before the wordline by up to 256 ps), so PCHB's fall now waits for a replica of the row path and its driver is stronger. | patterns bench: pchb_to_wl_ps (PCHB high before any WL rises) and wl_to_pchb_ps (every WL low before PCHB falls), at least 50 ps at every corner. |
@@ -92,3 +92,9 @@ clean-clone CI run recorded in the README.
 | id | failing case | severity | fix | test or run that shows it |
 |---|---|---|---|---|
 | M1 | The model's default read stages were an earlier circuit's: 1.691 against 1.963 ns at tt, 13.8% early. | low | Every derived parameter defaults to one tt model-bench run. | model bench at tt, project row model_defaults_error_pct (1.62%). |
+
+## Review of the results' wording
+
+| id | failing case | severity | fix | test or run that shows it |
+|---|---|---|---|---|
+| W1 | Split rows called the least over every read, though the patterns bench's inputs settle 9.7 ns early and setup-limit reads keep less. | low | Rows, README and datasheet say so; the common-centroid pairs stand pending. | the split rows' text; signoff/pending. |
