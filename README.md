@@ -105,13 +105,14 @@ split.
 
 ### Run time
 
-signoff runs eight simulations at a time. In that CI run `.ci/run` took about 53 minutes on 8
-cores: `colslice.toml` 52 s of wall time and 2 CPU-minutes, `sram32.toml` 48 minutes of
-benches and 39 s of planted faults (the run stopped on its failure before printing its CPU
-minutes). The macro bench, about 27 minutes, began only 24 minutes in, after the patterns runs,
-the snm samples and the 160 offset samples at four corners had been dispatched, so its end is
-the benches' end. The earlier cuts that keep the run near an hour are in the design notes
-(CI's run time).
+signoff runs eight simulations at a time. The clean-clone CI run of commit ef0d51f took 73
+minutes on 8 cores: `colslice.toml` 53 s of wall time and 2 CPU-minutes, `sram32.toml` 70
+minutes 39 s and 523 CPU-minutes. The macro bench, 38 minutes, began 31 minutes in, after the
+patterns runs, the snm samples and the offset samples had been dispatched, so its end is the
+benches' end. Each whole-macro run holds about 2.3 to 2.55 GB, so eight at once fit in 24 GB.
+`sram32.toml` sets `patience = 2`, which doubles every bench's time-out for a slower or loaded
+machine. The cuts that keep the run near an hour, and the run that failed on the CI machine, are
+in the design notes (CI's run time, and the clean-clone CI run of the redrawn slice).
 
 ## The drawn column slice
 

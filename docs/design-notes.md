@@ -1001,3 +1001,15 @@ of the project's own.
   it, so the model's rows fail at that corner rather than the run. Its unit tests check that a
   missing Q or SAE edge counts as such a failure, while a missing vector or stages out of
   order still stop the script.
+- **The CI machine's run of commit ef0d51f failed, most likely on a time-out.** It ended
+  SIGNOFF FAIL on the spec check after 5,029 s, against 4,391 s and SIGNOFF PASS for the
+  clean-clone run of the same commit here; the part of its output on record does not name the
+  row. The benches' time-outs had little room: in the run here the macro bench took 38 of its
+  40 minutes and the patterns runs 30 of their 45, so on a machine 15% slower the macro run
+  outlasts its time-out.
+  A rerun here of `sram32.toml` with one to four more whole-macro runs beside it (nine to
+  twelve at once on 8 cores) timed out the patterns run at sf after 45 minutes and the address
+  run after 20, and, with 24 GB shared by whole-macro runs of 2.3 to 2.55 GB each, the
+  kernel's out-of-memory killer ended six runs. Fix: `patience = 2` in `sram32.toml` doubles
+  every time-out, while each bench's minutes stays its budget with eight runs at once; eight
+  whole-macro runs fit in memory. No row, bench or circuit changed.
