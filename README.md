@@ -105,14 +105,15 @@ split.
 
 ### Run time
 
-signoff runs eight simulations at a time. The clean-clone CI run of commit ef0d51f took 73
-minutes on 8 cores: `colslice.toml` 53 s of wall time and 2 CPU-minutes, `sram32.toml` 70
-minutes 39 s and 523 CPU-minutes. The macro bench, 38 minutes, began 31 minutes in, after the
+signoff runs eight simulations at a time. The clean-clone CI run of commit 850eaca took 84
+minutes on 8 cores: `colslice.toml` 64 s of wall time and 3 CPU-minutes, `sram32.toml` 80
+minutes 35 s and 608 CPU-minutes. The macro bench, 42 minutes, began 38 minutes in, after the
 patterns runs, the snm samples and the offset samples had been dispatched, so its end is the
-benches' end. Each whole-macro run holds about 2.3 to 2.55 GB, so eight at once fit in 24 GB.
-`sram32.toml` sets `patience = 2`, which doubles every bench's time-out for a slower or loaded
-machine. The cuts that keep the run near an hour, and the run that failed on the CI machine, are
-in the design notes (CI's run time, and the clean-clone CI run of the redrawn slice).
+benches' end. Each whole-macro run holds about 2.3 to 2.55 GB; with eight at once at most 19.0
+GB of the 24 was in use. `sram32.toml` sets `patience = 2`, which doubles every bench's
+time-out for a slower or loaded machine. The cuts that keep the run near an hour, and the run
+that failed on the CI machine, are in the design notes (CI's run time, and the clean-clone CI
+run of the redrawn slice).
 
 ## The drawn column slice
 

@@ -1011,5 +1011,9 @@ of the project's own.
   twelve at once on 8 cores) timed out the patterns run at sf after 45 minutes and the address
   run after 20, and, with 24 GB shared by whole-macro runs of 2.3 to 2.55 GB each, the
   kernel's out-of-memory killer ended six runs. Fix: `patience = 2` in `sram32.toml` doubles
-  every time-out, while each bench's minutes stays its budget with eight runs at once; eight
-  whole-macro runs fit in memory. No row, bench or circuit changed.
+  every time-out, while each bench's minutes stays its budget with eight runs at once. The
+  clean-clone CI run of commit 850eaca, with patience, passed in 5,020 s (`sram32.toml` 80
+  minutes 35 s, 608 CPU-minutes): the macro run took 41 minutes 54 s, past its old 40, the
+  patterns runs 29.6 to 35.0 minutes, the retention runs 28.0 to 30.5 and the address run
+  17.1 of its 20, and at most 19.0 GB of the 24 was in use (read every 15 s). The macro's
+  budget is now 50 minutes and the address run's 25. No row, bench or circuit changed.
